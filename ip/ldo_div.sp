@@ -1,0 +1,166 @@
+* Trim divider with 32 taps and a 5-level NMOS tree, written by tools/gen_div.py
+.subckt ldo_div VSENSE VSS VDD FB FB_SENSE T0 T1 T2 T3 T4
+
+* STRING
+* 18 + 25 units of 1.24 kohm and 32 segments of 49.9 ohm: 54.9 kohm, 17 uA at 0.95 V.
+* Units and segments share one width family, so the code-16 ratio tracks over corners.
+XRb1 b1 VSS VSS rppd w=1u l=4.55u
+XRb2 b2 b1 VSS rppd w=1u l=4.55u
+XRb3 b3 b2 VSS rppd w=1u l=4.55u
+XRb4 b4 b3 VSS rppd w=1u l=4.55u
+XRb5 b5 b4 VSS rppd w=1u l=4.55u
+XRb6 b6 b5 VSS rppd w=1u l=4.55u
+XRb7 b7 b6 VSS rppd w=1u l=4.55u
+XRb8 b8 b7 VSS rppd w=1u l=4.55u
+XRb9 b9 b8 VSS rppd w=1u l=4.55u
+XRb10 b10 b9 VSS rppd w=1u l=4.55u
+XRb11 b11 b10 VSS rppd w=1u l=4.55u
+XRb12 b12 b11 VSS rppd w=1u l=4.55u
+XRb13 b13 b12 VSS rppd w=1u l=4.55u
+XRb14 b14 b13 VSS rppd w=1u l=4.55u
+XRb15 b15 b14 VSS rppd w=1u l=4.55u
+XRb16 b16 b15 VSS rppd w=1u l=4.55u
+XRb17 b17 b16 VSS rppd w=1u l=4.55u
+XRb18 tap0 b17 VSS rppd w=1u l=4.55u
+XRs1 tap1 tap0 VSS rppd w=4u l=0.5u
+XRs2 tap2 tap1 VSS rppd w=4u l=0.5u
+XRs3 tap3 tap2 VSS rppd w=4u l=0.5u
+XRs4 tap4 tap3 VSS rppd w=4u l=0.5u
+XRs5 tap5 tap4 VSS rppd w=4u l=0.5u
+XRs6 tap6 tap5 VSS rppd w=4u l=0.5u
+XRs7 tap7 tap6 VSS rppd w=4u l=0.5u
+XRs8 tap8 tap7 VSS rppd w=4u l=0.5u
+XRs9 tap9 tap8 VSS rppd w=4u l=0.5u
+XRs10 tap10 tap9 VSS rppd w=4u l=0.5u
+XRs11 tap11 tap10 VSS rppd w=4u l=0.5u
+XRs12 tap12 tap11 VSS rppd w=4u l=0.5u
+XRs13 tap13 tap12 VSS rppd w=4u l=0.5u
+XRs14 tap14 tap13 VSS rppd w=4u l=0.5u
+XRs15 tap15 tap14 VSS rppd w=4u l=0.5u
+XRs16 FB_SENSE tap15 VSS rppd w=4u l=0.5u
+XRs17 tap17 FB_SENSE VSS rppd w=4u l=0.5u
+XRs18 tap18 tap17 VSS rppd w=4u l=0.5u
+XRs19 tap19 tap18 VSS rppd w=4u l=0.5u
+XRs20 tap20 tap19 VSS rppd w=4u l=0.5u
+XRs21 tap21 tap20 VSS rppd w=4u l=0.5u
+XRs22 tap22 tap21 VSS rppd w=4u l=0.5u
+XRs23 tap23 tap22 VSS rppd w=4u l=0.5u
+XRs24 tap24 tap23 VSS rppd w=4u l=0.5u
+XRs25 tap25 tap24 VSS rppd w=4u l=0.5u
+XRs26 tap26 tap25 VSS rppd w=4u l=0.5u
+XRs27 tap27 tap26 VSS rppd w=4u l=0.5u
+XRs28 tap28 tap27 VSS rppd w=4u l=0.5u
+XRs29 tap29 tap28 VSS rppd w=4u l=0.5u
+XRs30 tap30 tap29 VSS rppd w=4u l=0.5u
+XRs31 tap31 tap30 VSS rppd w=4u l=0.5u
+XRs32 tap32 tap31 VSS rppd w=4u l=0.5u
+XRt1 u1 tap32 VSS rppd w=1u l=4.55u
+XRt2 u2 u1 VSS rppd w=1u l=4.55u
+XRt3 u3 u2 VSS rppd w=1u l=4.55u
+XRt4 u4 u3 VSS rppd w=1u l=4.55u
+XRt5 u5 u4 VSS rppd w=1u l=4.55u
+XRt6 u6 u5 VSS rppd w=1u l=4.55u
+XRt7 u7 u6 VSS rppd w=1u l=4.55u
+XRt8 u8 u7 VSS rppd w=1u l=4.55u
+XRt9 u9 u8 VSS rppd w=1u l=4.55u
+XRt10 u10 u9 VSS rppd w=1u l=4.55u
+XRt11 u11 u10 VSS rppd w=1u l=4.55u
+XRt12 u12 u11 VSS rppd w=1u l=4.55u
+XRt13 u13 u12 VSS rppd w=1u l=4.55u
+XRt14 u14 u13 VSS rppd w=1u l=4.55u
+XRt15 u15 u14 VSS rppd w=1u l=4.55u
+XRt16 u16 u15 VSS rppd w=1u l=4.55u
+XRt17 u17 u16 VSS rppd w=1u l=4.55u
+XRt18 u18 u17 VSS rppd w=1u l=4.55u
+XRt19 u19 u18 VSS rppd w=1u l=4.55u
+XRt20 u20 u19 VSS rppd w=1u l=4.55u
+XRt21 u21 u20 VSS rppd w=1u l=4.55u
+XRt22 u22 u21 VSS rppd w=1u l=4.55u
+XRt23 u23 u22 VSS rppd w=1u l=4.55u
+XRt24 u24 u23 VSS rppd w=1u l=4.55u
+XRt25 VSENSE u24 VSS rppd w=1u l=4.55u
+
+* BIT COMPLEMENTS
+XMi0n T0b T0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMi0p T0b T0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMi1n T1b T1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMi1p T1b T1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMi2n T2b T2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMi2p T2b T2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMi3n T3b T3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMi3p T3b T3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMi4n T4b T4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMi4p T4b T4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* TAP TREE
+* L = 0.5 um keeps the switches well above threshold at 0.4 V and -40 C; they carry no string current.
+* Code k selects tap 32 - k, so a higher code lowers the feedback ratio and raises VOUT.
+XMs0_0a n1_0 T0b tap32 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_0b n1_0 T0 tap31 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_2a n1_1 T0b tap30 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_2b n1_1 T0 tap29 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_4a n1_2 T0b tap28 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_4b n1_2 T0 tap27 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_6a n1_3 T0b tap26 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_6b n1_3 T0 tap25 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_8a n1_4 T0b tap24 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_8b n1_4 T0 tap23 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_10a n1_5 T0b tap22 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_10b n1_5 T0 tap21 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_12a n1_6 T0b tap20 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_12b n1_6 T0 tap19 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_14a n1_7 T0b tap18 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_14b n1_7 T0 tap17 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_16a n1_8 T0b FB_SENSE VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_16b n1_8 T0 tap15 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_18a n1_9 T0b tap14 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_18b n1_9 T0 tap13 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_20a n1_10 T0b tap12 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_20b n1_10 T0 tap11 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_22a n1_11 T0b tap10 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_22b n1_11 T0 tap9 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_24a n1_12 T0b tap8 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_24b n1_12 T0 tap7 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_26a n1_13 T0b tap6 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_26b n1_13 T0 tap5 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_28a n1_14 T0b tap4 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_28b n1_14 T0 tap3 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_30a n1_15 T0b tap2 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_30b n1_15 T0 tap1 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs1_0a n2_0 T1b n1_0 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs1_0b n2_0 T1 n1_1 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs1_2a n2_1 T1b n1_2 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs1_2b n2_1 T1 n1_3 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs1_4a n2_2 T1b n1_4 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs1_4b n2_2 T1 n1_5 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs1_6a n2_3 T1b n1_6 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs1_6b n2_3 T1 n1_7 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs1_8a n2_4 T1b n1_8 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs1_8b n2_4 T1 n1_9 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs1_10a n2_5 T1b n1_10 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs1_10b n2_5 T1 n1_11 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs1_12a n2_6 T1b n1_12 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs1_12b n2_6 T1 n1_13 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs1_14a n2_7 T1b n1_14 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs1_14b n2_7 T1 n1_15 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_0a n3_0 T2b n2_0 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_0b n3_0 T2 n2_1 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_2a n3_1 T2b n2_2 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_2b n3_1 T2 n2_3 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_4a n3_2 T2b n2_4 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_4b n3_2 T2 n2_5 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_6a n3_3 T2b n2_6 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_6b n3_3 T2 n2_7 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3_0a n4_0 T3b n3_0 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3_0b n4_0 T3 n3_1 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3_2a n4_1 T3b n3_2 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3_2b n4_1 T3 n3_3 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs4_0a FB T4b n4_0 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs4_0b FB T4 n4_1 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* WIRE LOADS
+* string of about 300 um and the tree's inner routes
+Cw_fb FB VSS 20f
+Cw_sense FB_SENSE VSS 20f
+Cw_top VSENSE VSS 30f
+.ends ldo_div

@@ -1,0 +1,99 @@
+// Power-up trim search for the LDO output, five bits by successive approximation.
+
+`timescale 1ns / 1ps
+
+module ldo_trim (
+    input  logic       clk,
+    input  logic       por_n,
+    input  logic       rail_ok,
+    input  logic       cmp,          // high when the output is above target
+    output logic [4:0] trim,
+    output logic       ready,
+    output logic       cmp_en,
+    output logic       cmp_strobe
+);
+
+    localparam logic [1:0] SETTLE = 2'd0;
+    localparam logic [1:0] SEARCH = 2'd1;
+    localparam logic [1:0] DONE   = 2'd2;
+
+    localparam logic [4:0] MID_CODE     = 5'b10000;
+    localparam logic [4:0] SETTLE_LAST  = 5'd31;   // 32 clocks
+    localparam logic [4:0] STROBE_COUNT = 5'd18;   // strobe high in clock 20
+    localparam logic [4:0] BIT_LAST     = 5'd19;   // 20 clocks a bit
+
+    logic       rail_meta;
+    logic       rail_sync;
+    logic [1:0] state;
+    logic [4:0] count;
+    logic [4:0] trial;                              // one-hot bit under test
+    logic [4:0] decided;
+
+    // RAIL_OK SYNCHRONISER
+    always_ff @(posedge clk or negedge por_n) begin
+        if (!por_n) begin
+            rail_meta <= 1'b0;
+            rail_sync <= 1'b0;
+        end else begin
+            rail_meta <= rail_ok;
+            rail_sync <= rail_meta;
+        end
+    end
+
+    // DECISION ON THE BIT UNDER TEST
+    assign decided = cmp ? (trim & ~trial) : trim;
+
+    // SEQUENCER
+    always_ff @(posedge clk or negedge por_n) begin
+        if (!por_n) begin
+            state      <= SETTLE;
+            count      <= '0;
+            trial      <= MID_CODE;
+            trim       <= MID_CODE;
+            cmp_en     <= 1'b0;
+            cmp_strobe <= 1'b0;
+            ready      <= 1'b0;
+        end else if (!rail_sync && state != DONE) begin
+            state      <= SETTLE;
+            count      <= '0;
+            trial      <= MID_CODE;
+            trim       <= MID_CODE;
+            cmp_en     <= 1'b0;
+            cmp_strobe <= 1'b0;
+        end else begin
+            case (state)
+                SETTLE: begin
+                    if (count == SETTLE_LAST) begin
+                        state  <= SEARCH;
+                        count  <= '0;
+                        cmp_en <= 1'b1;
+                    end else begin
+                        count <= count + 5'd1;
+                    end
+                end
+
+                SEARCH: begin
+                    if (count == BIT_LAST) begin
+                        count      <= '0;
+                        cmp_strobe <= 1'b0;
+                        trial      <= trial >> 1;
+                        trim       <= decided | (trial >> 1);
+                        if (trial[0]) begin
+                            state  <= DONE;
+                            cmp_en <= 1'b0;
+                            ready  <= (decided != 5'd0) && (decided != 5'd31);
+                        end
+                    end else begin
+                        count      <= count + 5'd1;
+                        cmp_strobe <= (count == STROBE_COUNT);
+                    end
+                end
+
+                default: begin
+                    cmp_strobe <= 1'b0;
+                end
+            endcase
+        end
+    end
+
+endmodule

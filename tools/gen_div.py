@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Writes ip/ldo_div.sp, the trim divider: a regular rppd string and its 5-level tap tree."""
+import sys
+
+N_BOTTOM = 18   # 1.24 kohm units under the first tap
+N_TOP = 25      # units above the last tap
+N_SEGMENTS = 32
+
+UNIT = "rppd w=1u l=4.55u"      # 1.24 kohm
+SEGMENT = "rppd w=4u l=0.5u"    # 49.9 ohm, 2.05 mV of output a code
+SWITCH = "sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+
+
+def tap(j):
+    # the comparator senses the code-16 tap
+    return "FB_SENSE" if j == 16 else f"tap{j}"
+
+
+def main(path):
+    out = []
+    w = out.append
+    w("* Trim divider with 32 taps and a 5-level NMOS tree, written by tools/gen_div.py")
+    w(".subckt ldo_div VSENSE VSS VDD FB FB_SENSE T0 T1 T2 T3 T4")
+    w("")
+    w("* STRING")
+    w("* 18 + 25 units of 1.24 kohm and 32 segments of 49.9 ohm: 54.9 kohm, 17 uA at 0.95 V.")
+    w("* Units and segments share one width family, so the code-16 ratio tracks over corners.")
+    node = "VSS"
+    for i in range(N_BOTTOM):
+        nxt = tap(0) if i == N_BOTTOM - 1 else f"b{i + 1}"
+        w(f"XRb{i + 1} {nxt} {node} VSS {UNIT}")
+        node = nxt
+    for j in range(1, N_SEGMENTS + 1):
+        nxt = tap(j)
+        w(f"XRs{j} {nxt} {node} VSS {SEGMENT}")
+        node = nxt
+    for i in range(N_TOP):
+        nxt = "VSENSE" if i == N_TOP - 1 else f"u{i + 1}"
+        w(f"XRt{i + 1} {nxt} {node} VSS {UNIT}")
+        node = nxt
+    w("")
+    w("* BIT COMPLEMENTS")
+    for b in range(5):
+        w(f"XMi{b}n T{b}b T{b} VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u")
+        w(f"XMi{b}p T{b}b T{b} VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u")
+    w("")
+    w("* TAP TREE")
+    w("* L = 0.5 um keeps the switches well above threshold at 0.4 V and -40 C; they carry no string current.")
+    w("* Code k selects tap 32 - k, so a higher code lowers the feedback ratio and raises VOUT.")
+    level_nodes = [tap(32 - k) for k in range(32)]  # indexed by code
+    for b in range(5):
+        nxt = []
+        for i in range(0, len(level_nodes), 2):
+            name = "FB" if len(level_nodes) == 2 else f"n{b + 1}_{i // 2}"
+            low, high = level_nodes[i], level_nodes[i + 1]   # bit b = 0, bit b = 1
+            w(f"XMs{b}_{i}a {name} T{b}b {low} VSS {SWITCH}")
+            w(f"XMs{b}_{i}b {name} T{b} {high} VSS {SWITCH}")
+            nxt.append(name)
+        level_nodes = nxt
+    w("")
+    w("* WIRE LOADS")
+    w("* string of about 300 um and the tree's inner routes")
+    w("Cw_fb FB VSS 20f")
+    w("Cw_sense FB_SENSE VSS 20f")
+    w("Cw_top VSENSE VSS 30f")
+    w(".ends ldo_div")
+    with open(path, "w") as f:
+        f.write("\n".join(out) + "\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "ip/ldo_div.sp")

@@ -1,8 +1,10 @@
 PYTHON ?= python3
 
-.PHONY: all logic test clean
+.PHONY: all logic gmid test signoff check clean
 
-all: logic
+JOBS ?= $(shell nproc)
+
+all: logic gmid
 
 # LOGIC
 build/ldo_trim.vvp: rtl/ldo_trim.sv rtl/ldo_trim_cosim.sv
@@ -11,8 +13,29 @@ build/ldo_trim.vvp: rtl/ldo_trim.sv rtl/ldo_trim_cosim.sv
 
 logic: build/ldo_trim.vvp
 
+# GM/ID TABLES
+gmid: build/gmid/.done
+
+build/gmid/.done: tools/gmid.py
+	$(PYTHON) tools/gmid.py build --out build/gmid
+	touch $@
+
+# DIVIDER NETLIST
+ip/ldo_div.sp: tools/gen_div.py
+	$(PYTHON) tools/gen_div.py $@
+
 test: all
 	$(PYTHON) -m unittest discover -s tests -v
+
+# SIGN-OFF
+# every configuration in signoff/, each to its own verdict
+signoff: all
+	@status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
+
+check: test signoff
 
 clean:
 	rm -rf build

@@ -25,7 +25,10 @@
 Vsup vsup 0 {vdd}
 Rsup vsup vdd_l 1
 Lsup vdd_l vdd 1n
-Cdec vdd 0 1n             ; the rail's own decoupling, which also damps the 1 nH
+* The rail's own decoupling, with some series resistance: it damps the 1 nH, which
+* otherwise rings near 20 GHz at every edge and costs most of the run time.
+Cdec vdd vdd_c 1n
+Rdec vdd_c 0 0.2
 Vidd vdd vdd_dut 0
 
 * INPUTS
@@ -35,11 +38,13 @@ Vramp inp_s inp_d PWL(0 {vref+kramp*(vcenter-span)} {tstart} {vref+kramp*(vcente
 Vdec inp_d 0 PWL(0 {kdec*(vtrip-1m)} 1.25u {kdec*(vtrip-1m)} 1.26u {kdec*(vtrip+1m)} 1.45u {kdec*(vtrip+1m)} 1.46u {kdec*(vtrip-1m)})
 Rinp inp_s inp 13k
 
-* BIAS SINK
-* A long-channel NMOS mirror stands in for the bias block's lv sink, so IB keeps a real compliance when EN cuts the diode.
-Iref vdd ib_ref 2.5u
-Xbr ib_ref ib_ref 0 0 sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xbs ib ib_ref 0 0 sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* BIAS
+* IB_CMP of the bias block sinks the comparator bias; its other outputs go to VDD through resistors.
+Xbias vdd 0 ib_ea ib_sink ib_gd ib_su ldo_bias
+Vib ib ib_sink 0
+Rea vdd ib_ea 100k
+Rgd vdd ib_gd 100k
+Rsu vdd ib_su 300k
 
 * LOGIC DRIVERS
 Ven en_s 0 PULSE(0 {vdd} 100n 0.2n 0.2n {tenoff-100n} 1)
@@ -56,7 +61,7 @@ Xload out_l out vdd 0 sg13g2_buf_1
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(inp) v(inn) v(out) v(strobe) v(vdd) i(vidd)
+save v(inp) v(inn) v(out) v(strobe) v(vdd) i(vidd) i(vib)
 
 * COARSE PASS
 * The input is read 2 ns before each strobe edge, where the last kick has died away.
@@ -116,12 +121,15 @@ echo "hysteresis_mv = $&hysteresis"
 let t_from = tstart + tper
 let t_to = tstart + 6*tper
 meas tran iq_on avg i(vidd) from=$&t_from to=$&t_to
+meas tran ib_on avg i(vib) from=$&t_from to=$&t_to
 let t_from = t_enoff + 200n
 let t_to = t_enoff + 200n + tper
 meas tran iq_off avg i(vidd) from=$&t_from to=$&t_to
 let iq_on_ua = 1e6*iq_on
 let iq_off_ua = 1e6*iq_off
+let ib_ua = 1e6*ib_on
 echo "iq_on_ua = $&iq_on_ua"
+echo "ib_ua = $&ib_ua"
 echo "iq_off_ua = $&iq_off_ua"
 
 * DECISION TIME

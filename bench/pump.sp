@@ -41,7 +41,7 @@ Vdetect rail ib_su 0
 * and with both flying capacitors charged to VDD in the clock's t = 0 state (phi1 low, phi2 high).
 .ic v(VAUX)={vdd} v(vg)={vdd} v(xpump.fa)={vdd} v(xpump.fb)={2*vdd}
 
-* The default reltol gives VAUX, its ripple and the currents within 0.3% of a 1e-4 run, in a third of the time.
+* The default reltol gives VAUX, its ripple and the currents within 0.3% of a 1e-4 run at tt, in a third of the time.
 .options method=gear vntol=1e-7
 .control
 set num_threads=1

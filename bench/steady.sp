@@ -65,6 +65,6 @@ echo "rail_ok_min_v = $&rail_min"
 
 * tone window, ten whole periods of the 100 kHz grid
 linearize v(VOUT) v(VSENSE) v(VDD)
-wrdata $SIGNOFF_DIR/steady.dat v(VOUT) v(VSENSE) v(VDD)
+wrdata steady.dat v(VOUT) v(VSENSE) v(VDD)
 .endc
 .end

@@ -2,26 +2,9 @@
 .subckt ldo_div VSENSE VSS VDD FB FB_SENSE T0 T1 T2 T3 T4
 
 * STRING
-* 18 + 25 units of 1.24 kohm and 32 segments of 49.9 ohm: 54.9 kohm, 17 uA at 0.95 V.
-* Units and segments share one width family, so the code-16 ratio tracks over corners.
-XRb1 b1 VSS VSS rppd w=1u l=4.55u
-XRb2 b2 b1 VSS rppd w=1u l=4.55u
-XRb3 b3 b2 VSS rppd w=1u l=4.55u
-XRb4 b4 b3 VSS rppd w=1u l=4.55u
-XRb5 b5 b4 VSS rppd w=1u l=4.55u
-XRb6 b6 b5 VSS rppd w=1u l=4.55u
-XRb7 b7 b6 VSS rppd w=1u l=4.55u
-XRb8 b8 b7 VSS rppd w=1u l=4.55u
-XRb9 b9 b8 VSS rppd w=1u l=4.55u
-XRb10 b10 b9 VSS rppd w=1u l=4.55u
-XRb11 b11 b10 VSS rppd w=1u l=4.55u
-XRb12 b12 b11 VSS rppd w=1u l=4.55u
-XRb13 b13 b12 VSS rppd w=1u l=4.55u
-XRb14 b14 b13 VSS rppd w=1u l=4.55u
-XRb15 b15 b14 VSS rppd w=1u l=4.55u
-XRb16 b16 b15 VSS rppd w=1u l=4.55u
-XRb17 b17 b16 VSS rppd w=1u l=4.55u
-XRb18 tap0 b17 VSS rppd w=1u l=4.55u
+* 22.3 kohm, 32 segments of 49.9 ohm and 31.0 kohm: 54.9 kohm, 17 uA at 0.95 V
+* top and bottom are one width and two contacts each, so their ratio holds within 0.02% over corners
+XRbottom tap0 VSS VSS rppd w=1u l=86.54u
 XRs1 tap1 tap0 VSS rppd w=4u l=0.5u
 XRs2 tap2 tap1 VSS rppd w=4u l=0.5u
 XRs3 tap3 tap2 VSS rppd w=4u l=0.5u
@@ -54,31 +37,7 @@ XRs29 tap29 tap28 VSS rppd w=4u l=0.5u
 XRs30 tap30 tap29 VSS rppd w=4u l=0.5u
 XRs31 tap31 tap30 VSS rppd w=4u l=0.5u
 XRs32 tap32 tap31 VSS rppd w=4u l=0.5u
-XRt1 u1 tap32 VSS rppd w=1u l=4.55u
-XRt2 u2 u1 VSS rppd w=1u l=4.55u
-XRt3 u3 u2 VSS rppd w=1u l=4.55u
-XRt4 u4 u3 VSS rppd w=1u l=4.55u
-XRt5 u5 u4 VSS rppd w=1u l=4.55u
-XRt6 u6 u5 VSS rppd w=1u l=4.55u
-XRt7 u7 u6 VSS rppd w=1u l=4.55u
-XRt8 u8 u7 VSS rppd w=1u l=4.55u
-XRt9 u9 u8 VSS rppd w=1u l=4.55u
-XRt10 u10 u9 VSS rppd w=1u l=4.55u
-XRt11 u11 u10 VSS rppd w=1u l=4.55u
-XRt12 u12 u11 VSS rppd w=1u l=4.55u
-XRt13 u13 u12 VSS rppd w=1u l=4.55u
-XRt14 u14 u13 VSS rppd w=1u l=4.55u
-XRt15 u15 u14 VSS rppd w=1u l=4.55u
-XRt16 u16 u15 VSS rppd w=1u l=4.55u
-XRt17 u17 u16 VSS rppd w=1u l=4.55u
-XRt18 u18 u17 VSS rppd w=1u l=4.55u
-XRt19 u19 u18 VSS rppd w=1u l=4.55u
-XRt20 u20 u19 VSS rppd w=1u l=4.55u
-XRt21 u21 u20 VSS rppd w=1u l=4.55u
-XRt22 u22 u21 VSS rppd w=1u l=4.55u
-XRt23 u23 u22 VSS rppd w=1u l=4.55u
-XRt24 u24 u23 VSS rppd w=1u l=4.55u
-XRt25 VSENSE u24 VSS rppd w=1u l=4.55u
+XRtop VSENSE tap32 VSS rppd w=1u l=120.3u
 
 * BIT COMPLEMENTS
 XMi0n T0b T0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

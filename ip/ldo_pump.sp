@@ -1,8 +1,7 @@
-* Cross-coupled doubler for the auxiliary rail
 .subckt ldo_pump VDD VSS CLK VAUX
 
 * NON-OVERLAP CLOCK
-* NAND pair with a two-inverter delay in each feedback path gives about 1 ns of dead time
+* NAND pair with a two-inverter delay in each feedback path gives 0.4 ns of dead time at ss (0.5 ns at 105 C)
 XMna1 n1 CLK x1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMna2 x1 fb2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpa1 n1 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -40,25 +39,21 @@ XMk2n phi2 h2 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16 as=6.4p ad=6.08p ps=51.2u
 XMk2p phi2 h2 VDD VDD sg13_lv_pmos w=64u l=0.13u ng=32 as=12.8p ad=12.16p ps=102.4u pd=88.32u
 
 * FLYING CAPACITORS
-* 15 pF each as four 50 um squares, top plate on the switched node
-XC1a fa phi1 cap_cmim w=50u l=50u
-XC1b fa phi1 cap_cmim w=50u l=50u
-XC1c fa phi1 cap_cmim w=50u l=50u
-XC1d fa phi1 cap_cmim w=50u l=50u
-XC2a fb phi2 cap_cmim w=50u l=50u
-XC2b fb phi2 cap_cmim w=50u l=50u
-XC2c fb phi2 cap_cmim w=50u l=50u
-XC2d fb phi2 cap_cmim w=50u l=50u
+* 15 pF each as two 7.5 pF cells (the PCell's largest is 8 pF), top plate on the switched node
+XC1a fa phi1 cap_cmim w=70.7u l=70.7u
+XC1b fa phi1 cap_cmim w=70.7u l=70.7u
+XC2a fb phi2 cap_cmim w=70.7u l=70.7u
+XC2b fb phi2 cap_cmim w=70.7u l=70.7u
 
 * RECHARGE SWITCHES
 * hv NMOS in one isolated p-well tied to VDD, so no source-body bias at recharge
-* W/L 22 gives about 0.8 kohm at ss, -40 C with 1.14 V of gate drive
+* W/L 22 gives 0.49 kohm at ss, 1.14 V, -40 C with the gate at the pumped 2.2 V (0.97 kohm at 105 C)
 XMr1 VDD fb fa VDD sg13_hv_nmos w=10u l=0.45u ng=4 as=2.2p ad=2.2p ps=14u pd=14u
 XMr2 VDD fa fb VDD sg13_hv_nmos w=10u l=0.45u ng=4 as=2.2p ad=2.2p ps=14u pd=14u
 Xiso VDD VAUX VSS isolbox w=20u l=12u
 
 * OUTPUT SWITCHES
-* hv PMOS, 20 um for 1.15 to 1.2 kohm at ss, 1.14 V (-40 and 105 C); each well follows the higher of its two terminals
+* hv PMOS, 20 um for 1.25 kohm at ss, 1.14 V, -40 C (1.31 kohm at 105 C); each well follows the higher of its two terminals
 XMo1 vp fb fa nw1 sg13_hv_pmos w=20u l=0.45u ng=8 as=4.4p ad=4.4p ps=28u pd=28u
 XMo2 vp fa fb nw2 sg13_hv_pmos w=20u l=0.45u ng=8 as=4.4p ad=4.4p ps=28u pd=28u
 * Well switches are 2 um. At 1 um the falling plate dragged the well 0.28 V under vp (ss, -40 C),
@@ -70,41 +65,26 @@ XMs2b nw2 fb vp nw2 sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 
 * OUTPUT FILTER
 * 4 kohm and 90 pF keep the corner near 440 kHz. The gate driver draws up to 27 uA at 105 C,
-* which through 6 kohm left VAUX at 2.04 V (ff, 1.14 V, 105 C); 4 kohm drops 0.11 V there.
+* which through 6 kohm left VAUX at 2.04 V (ff, 1.14 V, 105 C); 4 kohm drops 0.10 V there.
 XRf vp VAUX VSS rppd w=0.5u l=7.6u
-XCf1 VAUX VSS cap_cmim w=50u l=50u
-XCf2 VAUX VSS cap_cmim w=50u l=50u
-XCf3 VAUX VSS cap_cmim w=50u l=50u
-XCf4 VAUX VSS cap_cmim w=50u l=50u
-XCf5 VAUX VSS cap_cmim w=50u l=50u
-XCf6 VAUX VSS cap_cmim w=50u l=50u
-XCf7 VAUX VSS cap_cmim w=50u l=50u
-XCf8 VAUX VSS cap_cmim w=50u l=50u
-XCf9 VAUX VSS cap_cmim w=50u l=50u
-XCf10 VAUX VSS cap_cmim w=50u l=50u
-XCf11 VAUX VSS cap_cmim w=50u l=50u
-XCf12 VAUX VSS cap_cmim w=50u l=50u
-XCf13 VAUX VSS cap_cmim w=50u l=50u
-XCf14 VAUX VSS cap_cmim w=50u l=50u
-XCf15 VAUX VSS cap_cmim w=50u l=50u
-XCf16 VAUX VSS cap_cmim w=50u l=50u
-XCf17 VAUX VSS cap_cmim w=50u l=50u
-XCf18 VAUX VSS cap_cmim w=50u l=50u
-XCf19 VAUX VSS cap_cmim w=50u l=50u
-XCf20 VAUX VSS cap_cmim w=50u l=50u
-XCf21 VAUX VSS cap_cmim w=50u l=50u
-XCf22 VAUX VSS cap_cmim w=50u l=50u
-XCf23 VAUX VSS cap_cmim w=50u l=50u
-XCf24 VAUX VSS cap_cmim w=50u l=50u
+XCf1 VAUX VSS cap_cmim w=70.7u l=70.7u
+XCf2 VAUX VSS cap_cmim w=70.7u l=70.7u
+XCf3 VAUX VSS cap_cmim w=70.7u l=70.7u
+XCf4 VAUX VSS cap_cmim w=70.7u l=70.7u
+XCf5 VAUX VSS cap_cmim w=70.7u l=70.7u
+XCf6 VAUX VSS cap_cmim w=70.7u l=70.7u
+XCf7 VAUX VSS cap_cmim w=70.7u l=70.7u
+XCf8 VAUX VSS cap_cmim w=70.7u l=70.7u
+XCf9 VAUX VSS cap_cmim w=70.7u l=70.7u
+XCf10 VAUX VSS cap_cmim w=70.7u l=70.7u
+XCf11 VAUX VSS cap_cmim w=70.7u l=70.7u
+XCf12 VAUX VSS cap_cmim w=70.7u l=70.7u
 
 * SUPPLY DECOUPLING
 * 22 pF next to the plate drivers keeps their current spikes local
-XCd1 VDD VSS cap_cmim w=50u l=50u
-XCd2 VDD VSS cap_cmim w=50u l=50u
-XCd3 VDD VSS cap_cmim w=50u l=50u
-XCd4 VDD VSS cap_cmim w=50u l=50u
-XCd5 VDD VSS cap_cmim w=50u l=50u
-XCd6 VDD VSS cap_cmim w=50u l=50u
+XCd1 VDD VSS cap_cmim w=70.7u l=70.7u
+XCd2 VDD VSS cap_cmim w=70.7u l=70.7u
+XCd3 VDD VSS cap_cmim w=70.7u l=70.7u
 
 * WIRE LOADS
 * plate routes of about 150 um and the bottom plates' own capacitance to substrate (about 2%)

@@ -2,11 +2,10 @@
 """Writes ip/ldo_div.sp, the trim divider: a regular rppd string and its 5-level tap tree."""
 import sys
 
-N_BOTTOM = 18   # 1.24 kohm units under the first tap
-N_TOP = 25      # units above the last tap
 N_SEGMENTS = 32
 
-UNIT = "rppd w=1u l=4.55u"      # 1.24 kohm
+BOTTOM = "rppd w=1u l=86.54u"   # 22.3 kohm under the first tap
+TOP = "rppd w=1u l=120.3u"      # 31.0 kohm above the last tap
 SEGMENT = "rppd w=4u l=0.5u"    # 49.9 ohm, 2.05 mV of output a code
 SWITCH = "sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
 
@@ -23,21 +22,15 @@ def main(path):
     w(".subckt ldo_div VSENSE VSS VDD FB FB_SENSE T0 T1 T2 T3 T4")
     w("")
     w("* STRING")
-    w("* 18 + 25 units of 1.24 kohm and 32 segments of 49.9 ohm: 54.9 kohm, 17 uA at 0.95 V.")
-    w("* Units and segments share one width family, so the code-16 ratio tracks over corners.")
-    node = "VSS"
-    for i in range(N_BOTTOM):
-        nxt = tap(0) if i == N_BOTTOM - 1 else f"b{i + 1}"
-        w(f"XRb{i + 1} {nxt} {node} VSS {UNIT}")
-        node = nxt
+    w("* 22.3 kohm, 32 segments of 49.9 ohm and 31.0 kohm: 54.9 kohm, 17 uA at 0.95 V")
+    w("* top and bottom are one width and two contacts each, so their ratio holds within 0.02% over corners")
+    w(f"XRbottom {tap(0)} VSS VSS {BOTTOM}")
+    node = tap(0)
     for j in range(1, N_SEGMENTS + 1):
         nxt = tap(j)
         w(f"XRs{j} {nxt} {node} VSS {SEGMENT}")
         node = nxt
-    for i in range(N_TOP):
-        nxt = "VSENSE" if i == N_TOP - 1 else f"u{i + 1}"
-        w(f"XRt{i + 1} {nxt} {node} VSS {UNIT}")
-        node = nxt
+    w(f"XRtop VSENSE {node} VSS {TOP}")
     w("")
     w("* BIT COMPLEMENTS")
     for b in range(5):

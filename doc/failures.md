@@ -1,0 +1,48 @@
+# Design failures
+
+Each note gives what was seen, the cause and the fix. Runs are schematic simulations in ngspice 45.
+
+## Divider taps shorted to the trim bits
+- Seen: in the first loop check (ldo_ea, ldo_gd, ldo_pass and ldo_div with an ideal VAUX) VOUT sat at -0.25 V and FB at 1.09 V.
+- Cause: the generated string named its taps t0 to t32, and SPICE names are not case-sensitive, so taps t0 to t4 were the trim inputs T0 to T4.
+- Fix: tools/gen_div.py names the taps tap0 to tap32.
+
+## Phase margin under 50 degrees at 0.8 MHz crossover
+- Seen: with Cc = 3.3 pF the same loop check gave a 0.79 MHz crossover and 45 to 57 degrees (ff at 0.2 mA the worst).
+- Cause: the gate pole (gate driver Gm of about 130 uS into 14 pF) sits near 1.5 MHz, under four times that crossover.
+- Fix: Cc raised to 5.5 pF (five 27 um squares). The crossover moved to 0.45 to 0.57 MHz and the margin to 59 to 70 degrees in the ideal-VAUX check. The signed-off figure comes from the pumped steady bench.
+
+## VAUX drained back into VDD by its precharge switch
+- Seen: in the first startup run at tt VAUX stopped at 1.37 V while the pump's unfiltered node reached 1.84 V, RAIL_OK fell after the ramp and the search never started.
+- Cause: the precharge PMOS from VDD to VAUX stayed on until the rail detector tripped, so once VAUX passed VDD it conducted from VAUX back to VDD (about 80 uA through the filter resistor) and VAUX never got 0.8 V above VDD.
+- Fix: the precharge device is now a PMOS diode from VDD (gate and drain on VAUX), which lifts VAUX to VDD - |Vth| and blocks once VAUX is above VDD.
+
+## RAIL_OK high during the supply ramp
+- Seen: in the same run RAIL_OK followed VDD up to 0.9 V at 1.5 us, before the pump ran.
+- Cause: RAIL_OK was taken from the VAUX-domain inverter's output, which cannot go high while VAUX is near 0 V, and the VDD-level inverter behind it read that low level as "tripped".
+- Fix: the VDD-level inverters take the detector node itself, which is low until the detector conducts.
+
+## Bias block: a second high-current state
+- Seen: the first beta multiplier settled at 89 uA with its NMOS diode in triode.
+- Cause: the 8x PMOS was the diode, so the resistor limited the current in its own branch but not in the 1x branch.
+- Fix: the 1x PMOS is the diode and the 8x PMOS drives the NMOS diode, which has no such state.
+
+## Bias block: start-up stall at slow
+- Seen: bias.start_us was 10.35 us at slow, over the 10 us row.
+- Cause: the start-up detector sat on ngate, which the kick itself raised, so the kick weakened while the cascode on the 1x branch still blocked it. The loop closed only at VDD = 1.13 V.
+- Fix: the detector moved onto hgate, the last node to come up, as an hv NMOS. slow is now 8.23 us.
+
+## Bias currents spread -35% and +50% over the corners (open)
+- Seen: IB_EA is 3.22 uA at slow and 7.46 uA at fast against 4.99 uA at tt, where the aim was within 25%.
+- Cause: a constant-gm reference holds gm, so its current rises with temperature (a factor of 1.62 from -40 to 105 C) and falls with the rppd sheet resistance.
+- Fix: none yet. The gm that the amplifiers see stays within -12% and +2% of tt. Flat currents would need a PTAT and CTAT mix.
+
+## Pass device gain below the budget (open)
+- Seen: the gm/ID tables give gm/gds of 10.7 to 16 for lv NMOS at IC near 1, VDS = 0.19 V and VSB = 0.95 V with L = 0.5 um, against the 20 that the plan's supply rejection budget assumed.
+- Cause: drain-induced barrier lowering at 0.19 V of drain voltage in these models. L = 2 um only reaches 17 to 24.
+- Fix: none in the first cut. The pass path alone limits the rejection to about -24 dB above the loop's bandwidth, so the 20 dB row has little margin.
+
+## First startup run far over its CPU budget
+- Seen: the first startup run at tt took 15 min 51 s on one core against the 6 minutes budgeted.
+- Cause: ngspice lowers the transient tolerance trtol to 1 when a deck holds XSPICE devices, here the d_cosim logic and its bridges.
+- Fix: `set xtrtol=7` in the startup bench, which keeps trtol at its default of 7 with the bridges in place (7 min 40 s for the same deck).

@@ -28,7 +28,7 @@ Lsup vdd_l vdd 1n
 * The rail's own decoupling, with some series resistance: it damps the 1 nH, which
 * otherwise rings near 20 GHz at every edge and costs most of the run time.
 Cdec vdd vdd_c 1n
-Rdec vdd_c 0 0.2
+Rdec vdd_c 0 1
 Vidd vdd vdd_dut 0
 
 * INPUTS
@@ -58,7 +58,7 @@ Xbstb strobe stb_a vdd 0 sg13g2_buf_1
 Xdut vdd_dut 0 inp inn en strobe out ib ldo_cmp
 Xload out_l out vdd 0 sg13g2_buf_1
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
 save v(inp) v(inn) v(out) v(strobe) v(vdd) i(vidd) i(vib)

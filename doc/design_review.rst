@@ -1,0 +1,63 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who had only the specification and the plan. They worked concrete cases through it and reported eight faults, each with its failing case. The table keeps each fault, its severity, what the design does about it and the run or test that covers it. Figures are schematic simulations in ngspice 45 and name their bench and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 32 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - blocker
+     - An .ac or .noise analysis at ngspice's transient operating point never runs the clock, so the pump does not switch, VAUX sits near VDD and the loop is held off.
+     - Every figure of the whole regulator comes from a transient with the pump running. The steady bench takes a 2 us quiet window for the ripple, then supply tones and a series injection at VSENSE on a 100 kHz grid, read over ten whole periods.
+     - steady prints vaux_min_v and rail_ok_min_v over its window (tt, 2 mA: 2.253 V and 1.171 V). Recorded run below: 2 and 5 mV tones.
+   * - DR2
+     - blocker at slow
+     - The doubler's recharge NMOS with its body at VSS sees 1.14 V of source-body bias at ss, -40 C, VAUX falls under load, and rail_ok at VDD + 0.5 V still rises.
+     - Both recharge NMOS sit in one isolated p-well (isolbox) tied to VDD. rail_ok trips at VAUX - VDD of 0.80 V at tt (0.91 V slow, 0.67 V fast) with about 0.13 V of hysteresis. The search restarts if rail_ok falls, and READY stays low at codes 0 and 31.
+     - pump bench, VAUX 2.186 V at slow with the driver's load (project row pump_vaux). startup at slow below. Planted fault flying_caps_tenth.
+   * - DR3
+     - serious
+     - At ff, 105 C and 0.2 mA a 0.8 MHz crossover with a slow gate pole leaves 41 to 50 degrees.
+     - Cc = 5.5 pF puts the crossover at 0.38 to 0.60 MHz. The gate driver draws 17.5 uA at tt from ldo_bias (27 uA at fast, where the bias currents rise by half). C_g = 10 pF gives C_VG of about 14 pF against 0.47 pF of pass C_gd, a ratio of 1/30.
+     - steady phase margin, 2 mA: 66.5 deg at tt, 66.0 at slow, 65.8 at fast. The 0.2 and 0.5 mA points run in CI.
+   * - DR4
+     - serious
+     - The planned pass sizes run at IC 1.1 to 4.8 at 2 mA, where Vdsat crowds the 0.19 V of dropout and gm/gds falls.
+     - L = 0.5 um and W = 1100 um (220 fingers) put IC near 1 at 2 mA and 105 C, with Vdsat 0.16 V at tt_hot. The kit's models give gm/gds of only 11 to 16 there, not 20, so supply rejection above the loop bandwidth is about 19 to 20 dB (open, in signoff/pending).
+     - loadstep undershoot 76 mV at fast. steady psr 19.1 dB at fast, 2 mA.
+   * - DR5
+     - serious
+     - The locked rows imply 185 to 280 CPU minutes.
+     - One steady bench serves supply rejection, phase margin and ripple. Core benches start from an operating point solved with VAUX held at 2.2 V. The startup bench ends at 36 us and sets xtrtol, because the XSPICE logic otherwise cuts trtol to 1.
+     - Recorded runs below.
+   * - DR6
+     - serious
+     - At the default reltol of 1e-3 the error on VOUT is as large as the ripple limit, and a 10 MHz tone beats with the clock.
+     - The steady deck runs at reltol 1e-4 and vntol 1e-7. The 10 MHz point is a 9.9 MHz tone, and no tone sits on a pump harmonic.
+     - Recorded run below: reltol 1e-4 and 1e-5.
+   * - DR7
+     - minor
+     - Minimum-length tap switches near threshold at 0.4 V put the tap pole at 6 to 16 MHz and cost phase.
+     - Tap switches are lv NMOS of 2/0.5 um, the string is 54.9 kohm, and the comparator hangs on the fixed code-16 tap.
+     - steady phase margin at slow (66.0 deg at 2 mA; 0.2 mA runs in CI).
+   * - DR8
+     - minor
+     - A 475 ohm rppd load draws 1.84 mA at slow and 2.19 mA at fast.
+     - The startup bench's 475 ohm is an ideal bench resistor standing for the VCO.
+     - startup prints iload_ma: 1.997 mA at tt, 1.998 at slow, 2.010 at fast.
+
+Recorded runs
+-------------
+
+- DR5, first startup run: ``signoff sim`` on bench/startup.sp at tt, one core, 15 min 51 s of wall time. In that run the pump never got 0.8 V above VDD (see doc/failures.md). With xtrtol = 7 the same deck took 7 min 40 s, and after the fixes a startup run takes about 6 min a corner (three corners in 6 min 12 s on three cores).
+- DR2, startup at slow: VAUX 2.184 V, least VAUX - VG after rail_ok 0.666 V, the five SAR decisions 0, 1, 1, 1, 1 (code 16, READY high), VOUT 0.9492 V after trim.
+- DR1, steady at tt and 2 mA, supply tones of 2 and 5 mV (deck built outside signoff with the same models): 20.81 and 20.82 dB at 1.1 MHz, 19.57 and 19.58 dB at 9.9 MHz, and a phase margin of 66.52 and 66.47 degrees.
+- DR6, steady at tt and 2 mA, reltol 1e-4 and 1e-5 (same decks): ripple 0.0941 and 0.0943 mV p-p, 19.575 and 19.579 dB at 9.9 MHz, phase margin 66.52 degrees in both. The 1e-4 run took 7 min 35 s and the 1e-5 run 15 min 32 s on one core.
+- DR5, one whole ``signoff run`` in a clean clone: wall time and the longest benches are given in the last section.

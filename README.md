@@ -1,0 +1,88 @@
+# Trimmed NMOS-pass LDO for a CDR ring VCO (IHP SG13G2)
+
+This IP is a low-dropout regulator that supplies 0.95 V to the ring VCO of a 10 Gb/s CDR. It runs from 1.14 to 1.32 V over -40 to 105 C and carries 0.2 to 2 mA into 200 pF. The pass device is an lv NMOS source follower whose gate sits above the supply, driven by an hv gate driver on an auxiliary rail that a clocked charge pump raises to nearly twice VDD. A PMOS-input folded-cascode error amplifier closes the loop through an rppd divider, and a 5-bit successive-approximation search trims the divider tap once at power-up against the bench reference.
+
+Every block is a hand-written ngspice subcircuit on the kit's devices, and the trim logic is synthesisable SystemVerilog that runs inside the transistor simulation through d_cosim and Icarus.
+
+## Block diagram
+
+```
+ VDD ─┬───────────────┬──────────────────────────────┬──────────┐
+      │          ┌────┴─────┐ VAUX (2.2 V at tt)      │ drain    │
+ CLK ─┼─────────►│ ldo_pump ├──── RC ───┐             │          │
+      │          └──────────┘           │        ┌────┴─────┐    │
+      │  ┌────────┐  EA_OUT  ┌──────────┴┐  VG   │ ldo_pass │    │ VOUT
+ VREF ┼─►│ ldo_ea ├─────────►│  ldo_gd   ├──────►│ lv NMOS  ├────┼──┬──► VCO
+      │  └───▲────┘  Cc, Rz  └───────────┘  C_g  └──────────┘    │  │
+      │      │ FB                                                │  │
+      │  ┌───┴─────┐ FB_SENSE ┌─────────┐ CMP_OUT ┌──────────┐    │  │
+      │  │ ldo_div ├─────────►│ ldo_cmp ├────────►│ ldo_trim ├──► READY
+      │  │32 taps  │◄─────────┴─────────┴─────────┤  (SAR)   │    │  │
+      │  └───▲─────┘         T[4:0], CMP_EN, STROBE└──────────┘    │  │
+      │      └── VSENSE ◄─────────────────────────────────────────┼──┘
+      │  ┌─────────────┐ RAIL_OK, POR_N, VAUX precharge, VG hold, Vgs clamp
+      └─►│ ldo_startup │
+         │ ldo_bias    │ constant-gm currents for the EA, driver, comparator and detector
+         └─────────────┘
+```
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| VDD | supply | 1.14 to 1.32 V | main supply |
+| VSS | ground | 0 V | |
+| VOUT | output | 0.95 V | 0.2 to 2 mA into 200 pF |
+| VSENSE | input | 0.95 V | top of the divider, tied to VOUT at the load |
+| VREF | input | 0.400 V | reference from the bench, present from power-up |
+| CLK | input | VDD CMOS | 10 MHz clock for the pump and the trim logic |
+| READY | output | VDD CMOS | high once the trim search ended inside its range |
+
+## Results
+
+Figures are from ngspice 45 on the schematic netlists (no block is drawn yet), with `signoff sim` on the benches of signoff/ldo.toml at the commit that adds this table (2026-12-24). The slow corner is ss, 1.14 V, -40 C and the fast corner ff, 1.32 V, 105 C, with the matching resistor and capacitor corners.
+
+| Row | Limit | tt | slow | fast | Bench and load |
+|---|---|---|---|---|---|
+| function, output after trim | 0.94 to 0.96 V | 0.9487 | 0.9492 | 0.9547 | startup, 475 ohm |
+| error before trim (reported) | | -1.3 mV | -1.0 mV | -3.7 mV | startup |
+| trim code at the end | | 16 | 16 | 20 | startup |
+| startup_time after the ramp | at most 25 us | 12.4 | 13.9 | 11.6 | startup |
+| pass_vgs, largest | at most 1.2 V | 0.44 | 0.51 | 0.39 | startup |
+| quiescent, load excluded | at most 250 uA at tt | 102 | 76 | 142 | startup |
+| load current | 2.00 mA | 1.997 | 1.998 | 2.010 | startup |
+| psr, least tone 0.1 to 99.9 MHz | at least 20 dB | 19.5 | 20.2 | 19.1 | steady, 2 mA |
+| psr_10mhz (stretch) | at least 30 dB | 19.6 | 20.3 | 19.3 | steady, 2 mA |
+| phase_margin | at least 50 deg | 66.5 | 66.0 | 65.8 | steady, 2 mA |
+| ripple | at most 1 mV p-p | 0.094 | 0.086 | 0.119 | steady, 2 mA |
+| load_step undershoot | at most 100 mV | 62 | 52 | 76 | loadstep, 0.5 to 2 mA |
+| bias_startup | at most 10 us | 7.9 | 8.2 | 7.3 | bias |
+| VAUX with the driver's load (project row) | at least 2.05 V | 2.261 | 2.186 | 2.439 | pump |
+
+Rows that are not met, or not built yet, are listed in signoff/pending with their best figure and reason. Among them are supply rejection, which misses by up to 0.9 dB, the stretch rows, the comparator's mismatch row, the model, the noise estimate, the logic bench, reset test and flow, and every layout. The steady and startup figures at 0.2 and 0.5 mA and under mismatch come from `make check` and are printed in its report.
+
+## Required tool
+
+`signoff` is the project's sign-off. The project writes no check of its own for what it judges. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Also needed: ngspice 45 with its XSPICE code models and Icarus Verilog 13 with its ngspice shim (ivlng), the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, and GNU make.
+
+## Commands
+
+The main job, the power-up and trim of the whole regulator at the typical corner, which prints its figures:
+
+    make logic && signoff sim signoff/ldo.toml startup --corner tt --samples 0
+
+The tests, which are everything CI runs (the build, `signoff run` on every configuration in signoff/, and the project's own tests):
+
+    make check
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| ip/ | one subcircuit a file: ldo_pass, ldo_ea, ldo_gd, ldo_div (written by tools/gen_div.py), ldo_pump, ldo_bias, ldo_startup, ldo_cmp, then ldo_core and ldo_top |
+| rtl/ | the trim search (ldo_trim.sv) and its d_cosim wrapper |
+| bench/ | ngspice decks: startup, steady, loadstep, comparator, bias, pump |
+| tools/ | gm/ID tables (gmid.py), the divider generator and the steady bench's tone analysis |
+| tests/ | unit tests, their inputs in cases/, and the planted faults in faults/ |
+| signoff/ | the locked limits, the configuration and the pending list |
+| doc/ | design review, failure notes and wire-load estimates |

@@ -2,7 +2,9 @@ PYTHON ?= python3
 
 .PHONY: all logic gmid test signoff check clean
 
-JOBS ?= $(shell nproc)
+# startup runs come in a group of 12 and steady runs in a group of 9, so one wave of
+# each on 8 cores finishes sooner than a full wave and a short one
+JOBS ?= 12
 
 all: logic gmid
 

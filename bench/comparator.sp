@@ -8,34 +8,36 @@
 .param tper=200n          ; strobe period, high for half of it
 .param tfirst=1u          ; first strobe edge
 .param tstart={tfirst+100n}
-.param span_c=4m tramp_c=3.2u
-.param span_f=0.7m tramp_f=2.8u
+.param span_c=3m tramp_c=2.4u
+.param span_f=0.6m tramp_f=2.4u
 .param kfine=0 kramp=1 kdec=0 vcenter=0 vtrip=0
 .param span={kfine*span_f + (1-kfine)*span_c}
 .param tramp={kfine*tramp_f + (1-kfine)*tramp_c}
 .param tpeak={tstart+tramp}
 .param tend={tpeak+tramp}
 .param tenoff={tend+200n}
+.param tdec={tfirst+tper+50n}   ; decision pass input steps, 150 ns before the third and fourth strobes
 .csparam tper={tper}
 .csparam tstart={tstart}
 .csparam tramp_c={tramp_c}
 .csparam tramp_f={tramp_f}
+.csparam tfirst={tfirst}
 
 * SUPPLY
 Vsup vsup 0 {vdd}
 Rsup vsup vdd_l 1
 Lsup vdd_l vdd 1n
-* The rail's own decoupling, with some series resistance: it damps the 1 nH, which
-* otherwise rings near 20 GHz at every edge and costs most of the run time.
-Cdec vdd vdd_c 1n
-Rdec vdd_c 0 1
+* The rail's decoupling damps the 1 nH, which otherwise rings at several GHz after every
+* edge and triples the run time. With 1 nF here some mismatch runs stopped on 'timestep too small'.
+Cdec vdd vdd_c 50p
+Rdec vdd_c 0 4
 Vidd vdd vdd_dut 0
 
 * INPUTS
 Vref vref_s 0 {vref}
 Rref vref_s inn 1k
 Vramp inp_s inp_d PWL(0 {vref+kramp*(vcenter-span)} {tstart} {vref+kramp*(vcenter-span)} {tpeak} {vref+kramp*(vcenter+span)} {tend} {vref+kramp*(vcenter-span)})
-Vdec inp_d 0 PWL(0 {kdec*(vtrip-1m)} 1.25u {kdec*(vtrip-1m)} 1.26u {kdec*(vtrip+1m)} 1.45u {kdec*(vtrip+1m)} 1.46u {kdec*(vtrip-1m)})
+Vdec inp_d 0 PWL(0 {kdec*(vtrip-1m)} {tdec} {kdec*(vtrip-1m)} {tdec+10n} {kdec*(vtrip+1m)} {tdec+tper} {kdec*(vtrip+1m)} {tdec+tper+10n} {kdec*(vtrip-1m)})
 Rinp inp_s inp 13k
 
 * BIAS
@@ -58,7 +60,7 @@ Xbstb strobe stb_a vdd 0 sg13g2_buf_1
 Xdut vdd_dut 0 inp inn en strobe out ib ldo_cmp
 Xload out_l out vdd 0 sg13g2_buf_1
 
-.options method=gear reltol=1e-4 chgtol=1e-16
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(inp) v(inn) v(out) v(strobe) v(vdd) i(vidd) i(vib)
@@ -67,7 +69,7 @@ save v(inp) v(inn) v(out) v(strobe) v(vdd) i(vidd) i(vib)
 * The input is read 2 ns before each strobe edge, where the last kick has died away.
 * Each trip must fall inside its own ramp, after its first strobe, or the measure fails.
 let t_stop = tstart + tramp_c + 50n
-tran 20n $&t_stop
+tran 5n $&t_stop
 let vdiff = v(inp) - v(inn)
 meas tran vdd_v avg v(vdd) from=0.5u to=0.9u
 let vhalf = vdd_v/2
@@ -86,7 +88,7 @@ alterparam kfine=1
 alterparam vcenter=$&vc
 reset
 let t_stop = tstart + 2*tramp_f + 0.65u
-tran 20n $&t_stop
+tran 5n $&t_stop
 let t_peak = tstart + tramp_f
 let t_enoff = t_peak + tramp_f + 200n
 let vdiff = v(inp) - v(inn)
@@ -133,13 +135,14 @@ echo "ib_ua = $&ib_ua"
 echo "iq_off_ua = $&iq_off_ua"
 
 * DECISION TIME
-* 1 mV either side of the trip point: low at 1.2 us, high at 1.4 us, low at 1.6 us.
+* 1 mV either side of the trip point: low at the second strobe, high at the third, low at the fourth.
 let vt = (trip_up + trip_dn)/2
 alterparam kramp=0
 alterparam kdec=1
 alterparam vtrip=$&vt
 reset
-tran 20n 1.62u
+let t_stop = tfirst + 3*tper + 20n
+tran 5n $&t_stop
 meas tran vdd_v avg v(vdd) from=0.5u to=0.9u
 let vhalf = vdd_v/2
 meas tran te_r when v(strobe)=$&vhalf rise=3

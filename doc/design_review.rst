@@ -26,7 +26,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - serious
      - At ff, 105 C and 0.2 mA a 0.8 MHz crossover with a slow gate pole leaves 41 to 50 degrees.
      - Cc = 5.5 pF puts the crossover at 0.38 to 0.60 MHz. The gate driver draws 17.5 uA at tt from ldo_bias (27 uA at fast, where the bias currents rise by half). C_g = 10 pF gives C_VG of about 14 pF against 0.47 pF of pass C_gd, a ratio of 1/30.
-     - steady phase margin, 2 mA: 66.5 deg at tt, 66.0 at slow, 65.8 at fast. The 0.2 and 0.5 mA points run in CI.
+     - steady phase margin at 0.2, 0.5 and 2 mA: 62.5, 65.0 and 66.5 deg at tt, 63.2, 64.9 and 66.0 at slow, 60.2, 63.6 and 65.8 at fast.
    * - DR4
      - serious
      - The planned pass sizes run at IC 1.1 to 4.8 at 2 mA, where Vdsat crowds the 0.19 V of dropout and gm/gds falls.
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - minor
      - Minimum-length tap switches near threshold at 0.4 V put the tap pole at 6 to 16 MHz and cost phase.
      - Tap switches are lv NMOS of 2/0.5 um, the string is 54.9 kohm, and the comparator hangs on the fixed code-16 tap.
-     - steady phase margin at slow (66.0 deg at 2 mA; 0.2 mA runs in CI).
+     - steady phase margin at slow: 63.2 deg at 0.2 mA, 66.0 at 2 mA.
    * - DR8
      - minor
      - A 475 ohm rppd load draws 1.84 mA at slow and 2.19 mA at fast.
@@ -57,7 +57,7 @@ Recorded runs
 -------------
 
 - DR5, first startup run: ``signoff sim`` on bench/startup.sp at tt, one core, 15 min 51 s of wall time. In that run the pump never got 0.8 V above VDD (see doc/failures.md). With xtrtol = 7 the same deck took 7 min 40 s, and after the fixes a startup run takes about 6 min a corner (three corners in 6 min 12 s on three cores).
-- DR2, startup at slow: VAUX 2.184 V, least VAUX - VG after rail_ok 0.666 V, the five SAR decisions 0, 1, 1, 1, 1 (code 16, READY high), VOUT 0.9492 V after trim.
+- DR2, startup at slow (``signoff sim``, nominal): VAUX 2.184 V, least VAUX - VG after rail_ok 0.666 V, the five SAR decisions 0, 1, 1, 1, 1 (code 16, READY high), VOUT 0.9492 V after trim.
 - DR1, steady at tt and 2 mA, supply tones of 2 and 5 mV (deck built outside signoff with the same models): 20.81 and 20.82 dB at 1.1 MHz, 19.57 and 19.58 dB at 9.9 MHz, and a phase margin of 66.52 and 66.47 degrees.
 - DR6, steady at tt and 2 mA, reltol 1e-4 and 1e-5 (same decks): ripple 0.0941 and 0.0943 mV p-p, 19.575 and 19.579 dB at 9.9 MHz, phase margin 66.52 degrees in both. The 1e-4 run took 7 min 35 s and the 1e-5 run 15 min 32 s on one core.
 - DR5, one whole ``signoff run`` in a clean clone: wall time and the longest benches are given in the last section.

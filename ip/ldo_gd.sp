@@ -6,13 +6,14 @@ XMen gb EN IB VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XMgb gb gb VAUX VAUX sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 
 * INPUT PAIR
-* 3 uA tail; hv PMOS at W/L = 10 is in weak inversion (gm/ID near 22) with 1.5 uA each
+* 3 uA tail; hv PMOS at W/L = 10 and 1.5 uA each sits at IC 1.3 and gm/ID 15 (19 at slow), gm 22 uS
 XMt tail gb VAUX VAUX sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XM1 d1 IN tail tail sg13_hv_pmos w=10u l=1u ng=2 as=2p ad=1.9p ps=14.4u pd=12.76u
 XM2 d2 REF tail tail sg13_hv_pmos w=10u l=1u ng=2 as=2p ad=1.9p ps=14.4u pd=12.76u
 
 * CURRENT MIRRORS
-* 1:4 into the output, so Gm is four times one input device at 6 uA per output branch
+* 1:4 into the output: Gm = 4 gm1, about 90 uS at tt, with 6 uA in each output branch
+* hv NMOS mirrors at L = 2 um (IC 5.8, gm/gds 99), hv PMOS at L = 1 um (IC 5, Vdsat 0.17 V under the 0.2 V of headroom)
 XMd1 d1 d1 VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMd2 d2 d2 VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMn3 p3 d1 VSS VSS sg13_hv_nmos w=8u l=2u ng=4 as=1.6p ad=1.52p ps=12.8u pd=11.04u

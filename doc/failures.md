@@ -9,7 +9,7 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 
 ## Phase margin under 50 degrees at 0.8 MHz crossover
 - Seen: with Cc = 3.3 pF the same loop check gave a 0.79 MHz crossover and 45 to 57 degrees (ff at 0.2 mA the worst).
-- Cause: the gate pole (gate driver Gm of about 130 uS into 14 pF) sits near 1.5 MHz, under four times that crossover.
+- Cause: the gate pole (gate driver Gm of about 90 uS into 14 pF) sits near 1 MHz, only about the crossover frequency.
 - Fix: Cc raised to 5.5 pF (five 27 um squares). The crossover moved to 0.45 to 0.57 MHz and the margin to 59 to 70 degrees in the ideal-VAUX check. The signed-off figure comes from the pumped steady bench.
 
 ## VAUX drained back into VDD by its precharge switch
@@ -46,3 +46,30 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 - Seen: the first startup run at tt took 15 min 51 s on one core against the 6 minutes budgeted.
 - Cause: ngspice lowers the transient tolerance trtol to 1 when a deck holds XSPICE devices, here the d_cosim logic and its bridges.
 - Fix: `set xtrtol=7` in the startup bench, which keeps trtol at its default of 7 with the bridges in place (7 min 40 s for the same deck).
+
+## Pump: VAUX under 2.05 V at hot, low-supply crossings
+- Seen: with the first filter (6 kohm, 60 pF) the pump bench gave 2.037 V at ff, 1.14 V, 105 C with bcs passives and 2.048 V at ss, 1.14 V, 105 C with bcs.
+- Cause: the gate driver draws 26 to 27 uA at 105 C (its bias current rises by half there) against the 20 uA of the budget, and 6 kohm dropped 0.15 V.
+- Fix: 4 kohm and 90 pF keep the corner near 440 kHz and give 2.081 V at the worst crossing.
+
+## Pump: well forward bias
+- Seen: with 1 um well switches the falling plate pulled an output switch's well 0.28 V under vp at slow. With 4 um switches their gate charge lifted the well to 2.73 V at fast.
+- Fix: 2 um well switches, 0.25 V of forward bias at worst and 2.65 V at most.
+
+## Comparator: latch kickback turned into offset
+- Seen: a single preamplifier stage gave 1.0 mV of input offset (2.4 mV at the output) with no mismatch at all.
+- Cause: the latch's kick reached the inputs through the input pair's drain-well junctions and Cgd. INP recovers through 13 kohm and INN through 1 kohm, so the kick became a differential error.
+- Fix: a second preamplifier stage and the latch input wells on VDD. The nominal offset is now -0.02 mV.
+
+## Comparator: preamplifier gain lost on the real bias
+- Seen: loads sized with a fixed 2.5 uA left the input pair in triode at fast (gain 0.3) once the comparator was fed from ldo_bias, which gives 0.65 times nominal at slow and 1.5 times at fast.
+- Fix: loads sized for the fast corner, plus the second stage.
+
+## Comparator: leakage with EN low
+- Seen: 69 nA at fast, mostly the minimum-length latch tail and gate PMOS.
+- Fix: L = 0.5 um on the tail and 0.25 um on the gate PMOS, 33 nA at fast.
+
+## Gate driver over 20 uA at fast (open)
+- Seen: the driver draws 17.5 uA from VAUX at tt, 11 uA at slow and 27 uA at fast.
+- Cause: it mirrors the constant-gm bias current, which spreads -35% and +50% over the corners.
+- Fix: none yet. The pump holds VAUX at 2.08 V or more at every corner and crossing with this load.

@@ -2,8 +2,8 @@ PYTHON ?= python3
 
 .PHONY: all logic gmid test signoff check clean
 
-# startup runs come in a group of 12 and steady runs in a group of 9, so one wave of
-# each on 8 cores finishes sooner than a full wave and a short one
+# startup runs come in a group of 12, slow-ramp runs in 3 and steady runs in 9, all of
+# 8 to 12 minutes; 12 jobs keep 8 cores busy while a group drains
 JOBS ?= 12
 
 all: logic gmid

@@ -13,7 +13,7 @@ Rclock clks CLK 50
 
 * DUT AND LOAD
 * code 16 tied at the pins, comparator off; the VCO is modelled by a current step
-Xcore VDD VSS VOUT VOUT VREF CLK VSS VSS VSS VSS VDD VSS VSS cmp_out rail_ok por_n ldo_core
+Xcore VDD VSS VOUT VOUT VREF CLK VSS VSS VSS VSS VDD VSS VSS cmp_out rail_ok vdd_ok por_n ldo_core
 Iload VOUT VSS pwl(0 0.5m 4u 0.5m 4.001u 2m 7u 2m 7.001u 0.5m)
 XCload VOUT VSS cap_cmim w=365u l=365u
 

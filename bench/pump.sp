@@ -16,7 +16,7 @@ Vpump_aux VAUX aux 0
 
 * BIAS
 * the lv sinks that the pump does not use run straight from VDD
-Xbias VDD VSS VDD VDD ib_gd ib_su ldo_bias
+Xbias VDD VSS VDD VDD ib_gd ib_su VDD ldo_bias
 
 * GATE DRIVER
 * IN sits 5 mV under REF, so VG climbs slowly from VDD with both output branches conducting and the

@@ -38,7 +38,7 @@ Vi9 i8 VOUT sin(0 2m 1.7meg 4u)
 
 * DUT AND LOAD
 * code 16 tied at the pins, comparator off
-Xcore VDD VSS VOUT VSENSE VREF CLK VSS VSS VSS VSS VDD VSS VSS cmp_out rail_ok por_n ldo_core
+Xcore VDD VSS VOUT VSENSE VREF CLK VSS VSS VSS VSS VDD VSS VSS cmp_out rail_ok vdd_ok por_n ldo_core
 Rload VOUT VSS {0.95 / iload}
 XCload VOUT VSS cap_cmim w=365u l=365u
 

@@ -61,3 +61,21 @@ Recorded runs
 - DR1, steady at tt and 2 mA, supply tones of 2 and 5 mV (deck built outside signoff with the same models): 20.81 and 20.82 dB at 1.1 MHz, 19.57 and 19.58 dB at 9.9 MHz, and a phase margin of 66.52 and 66.47 degrees.
 - DR6, steady at tt and 2 mA, reltol 1e-4 and 1e-5 (same decks): ripple 0.0941 and 0.0943 mV p-p, 19.575 and 19.579 dB at 9.9 MHz, phase margin 66.52 degrees in both. The 1e-4 run took 7 min 35 s and the 1e-5 run 15 min 32 s on one core.
 - DR5, one whole ``bash .ci/run`` in a clean clone of main on 2026-12-24 (8 cores, ``signoff run`` with 12 jobs): 35 min 16 s of wall time and 217 CPU minutes, ending SIGNOFF OPEN. The spec check took 26 min. Of that, the nine steady runs took the most (8 to 12 min each, 13 min as a group), then the twelve startup runs (8 to 9 min each, 10 min as a group). The faults check took 9 min, most of it two startup reruns. An earlier run of the working tree with 6 jobs took 49 min. The run held to two cores was not made.
+
+Second review
+-------------
+
+A second reading of the plan and the specification reported further cases without simulating them. Each case was run on the shortest bench that could show it, and each one that held is kept below with its fix and the rows that now cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 32 25
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - SR1
+     - On a supply ramp slower than 10 us, rail_ok rises near VDD = 1.0 V, so the one-time search runs while the loop cannot yet reach 0.95 V. The code is kept wrong, either high with READY high or at 31 with READY low and no retry. Shown before the fix by startup_slowramp at tt, where the search began at VDD = 1.026 V.
+     - A supply detector referred to VREF (ldo_vdet) trips at 1.120 V rising and 1.103 V falling. The logic starts its 32-clock count only while rail_ok and vdd_ok are both high, and starts it again if either falls during the search.
+     - startup_slowramp, VDD to 1.0 V in 10 us and to the corner supply 30 us later (rows slow_ramp_search_supply, slow_ramp_function and slow_ramp_ready). vdet (rows supply_detect, supply_detect_quiet and supply_detect_mismatch). The logic testbench's cases "supply late" and "supply drop in search".

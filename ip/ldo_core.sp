@@ -1,9 +1,10 @@
-.subckt ldo_core VDD VSS VOUT VSENSE VREF CLK T0 T1 T2 T3 T4 CMP_EN CMP_STROBE CMP_OUT RAIL_OK POR_N
+.subckt ldo_core VDD VSS VOUT VSENSE VREF CLK T0 T1 T2 T3 T4 CMP_EN CMP_STROBE CMP_OUT RAIL_OK VDD_OK POR_N
 
 * BIAS AND AUXILIARY RAIL
-Xbias VDD VSS ib_ea ib_cmp ib_gd ib_su ldo_bias
+Xbias VDD VSS ib_ea ib_cmp ib_gd ib_su ib_vd ldo_bias
 Xpump VDD VSS CLK VAUX ldo_pump
 Xstartup VDD VSS VAUX VG VOUT ib_su RAIL_OK POR_N ldo_startup
+Xvdet VDD VSS VREF ib_vd VDD_OK ldo_vdet
 
 * REGULATION LOOP
 Xea VDD VSS FB VREF EA_OUT ib_ea ldo_ea
@@ -26,4 +27,5 @@ Cw_ib_ea ib_ea VSS 10f
 Cw_ib_cmp ib_cmp VSS 10f
 Cw_ib_gd ib_gd VSS 15f
 Cw_ib_su ib_su VSS 15f
+Cw_ib_vd ib_vd VSS 10f
 .ends ldo_core

@@ -1,7 +1,7 @@
 .subckt ldo_top VDD VSS VOUT VSENSE VREF CLK READY
 
 * ANALOG CORE
-Xcore VDD VSS VOUT VSENSE VREF CLK T0 T1 T2 T3 T4 CMP_EN CMP_STROBE CMP_OUT RAIL_OK POR_N ldo_core
+Xcore VDD VSS VOUT VSENSE VREF CLK T0 T1 T2 T3 T4 CMP_EN CMP_STROBE CMP_OUT RAIL_OK VDD_OK POR_N ldo_core
 
 * CLOCK BUFFER
 Xbuf_clk clk_buf CLK VDD VSS sg13g2_buf_2
@@ -9,12 +9,12 @@ Xbuf_clk clk_buf CLK VDD VSS sg13g2_buf_2
 * INPUT BRIDGES
 * One threshold at half the supply, since a level between in_low and in_high
 * reads as unknown, and 0 to x to 1 on the clock is two rising edges in Verilog.
-Abridge_in [clk_buf POR_N RAIL_OK CMP_OUT] [clk_d por_n_d rail_ok_d cmp_d] trim_adc
+Abridge_in [clk_buf POR_N RAIL_OK VDD_OK CMP_OUT] [clk_d por_n_d rail_ok_d vdd_ok_d cmp_d] trim_adc
 .model trim_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 * TRIM LOGIC
 * Vector order is the port order of ldo_trim_cosim, most significant bit first.
-Alogic [clk_d por_n_d rail_ok_d cmp_d]
+Alogic [clk_d por_n_d rail_ok_d vdd_ok_d cmp_d]
 + [ready_d cmp_en_d cmp_strobe_d t4_d t3_d t2_d t1_d t0_d] trim_logic
 .model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ldo_trim.vvp"] delay=200p
 
@@ -41,6 +41,7 @@ Xbuf_ready  READY      ready_a      VDD VSS sg13g2_buf_4  ; drives the pin and t
 Cpin_clk     clk_buf VSS 62f   ; 22 flop clock pins of 2.8 fF
 Cpin_por     POR_N   VSS 113f  ; 22 flop reset pins of 5.1 fF
 Cpin_rail    RAIL_OK VSS 2f    ; one flop data pin
+Cpin_vdd     VDD_OK  VSS 2f
 Cpin_cmp     CMP_OUT VSS 10f   ; about five gate inputs
 
 * WIRE LOADS
@@ -57,6 +58,7 @@ Cw_cmp_en     CMP_EN     VSS 8f   ; 60 um to the comparator, two via stacks
 Cw_cmp_strobe CMP_STROBE VSS 8f
 Cw_cmp_out    CMP_OUT    VSS 8f
 Cw_rail_ok    RAIL_OK    VSS 17f  ; 150 um from the start-up block, two via stacks
+Cw_vdd_ok     VDD_OK     VSS 12f  ; 100 um from the supply detector, two via stacks
 Cw_por_n      POR_N      VSS 17f
 Cw_ready      READY      VSS 12f  ; 100 um to the pin, two via stacks
 

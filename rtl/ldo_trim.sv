@@ -6,6 +6,7 @@ module ldo_trim (
     input  logic       clk,
     input  logic       por_n,
     input  logic       rail_ok,
+    input  logic       vdd_ok,       // supply above 1.125 V
     input  logic       cmp,          // high when the output is above target
     output logic [4:0] trim,
     output logic       ready,
@@ -24,21 +25,32 @@ module ldo_trim (
 
     logic       rail_meta;
     logic       rail_sync;
+    logic       vdd_meta;
+    logic       vdd_sync;
+    logic       powered;
     logic [1:0] state;
     logic [4:0] count;
     logic [4:0] trial;                              // one-hot bit under test
     logic [4:0] decided;
 
-    // RAIL_OK SYNCHRONISER
+    // RAIL_OK AND VDD_OK SYNCHRONISERS
     always_ff @(posedge clk or negedge por_n) begin
         if (!por_n) begin
             rail_meta <= 1'b0;
             rail_sync <= 1'b0;
+            vdd_meta  <= 1'b0;
+            vdd_sync  <= 1'b0;
         end else begin
             rail_meta <= rail_ok;
             rail_sync <= rail_meta;
+            vdd_meta  <= vdd_ok;
+            vdd_sync  <= vdd_meta;
         end
     end
+
+    // A slow supply ramp raises rail_ok well before VDD is in range, and a
+    // search run there would keep a wrong code, so the count also waits for VDD.
+    assign powered = rail_sync && vdd_sync;
 
     // DECISION ON THE BIT UNDER TEST
     assign decided = cmp ? (trim & ~trial) : trim;
@@ -53,7 +65,7 @@ module ldo_trim (
             cmp_en     <= 1'b0;
             cmp_strobe <= 1'b0;
             ready      <= 1'b0;
-        end else if (!rail_sync && state != DONE) begin
+        end else if (!powered && state != DONE) begin
             state      <= SETTLE;
             count      <= '0;
             trial      <= MID_CODE;

@@ -73,7 +73,8 @@ class TrimLogicBench(unittest.TestCase):
     def test_rail_and_reset_cases(self):
         names = {name for word, name, *rest in RESULT.findall(self.log) if word == "ok"}
         for name in ("drop in search", "drop in settling", "drop at last bit",
-                     "drop after end", "reset in search"):
+                     "drop after end", "reset in search", "supply late",
+                     "supply drop in search"):
             with self.subTest(case=name):
                 self.assertIn(name, names)
 
@@ -96,8 +97,12 @@ class BenchCatchesSlips(unittest.TestCase):
         self.assert_caught("assign decided = cmp ?", "assign decided = !cmp ?")
 
     def test_no_restart_on_rail_drop(self):
-        self.assert_caught("end else if (!rail_sync && state != DONE) begin",
+        self.assert_caught("end else if (!powered && state != DONE) begin",
                            "end else if (1'b0) begin")
+
+    def test_supply_not_waited_for(self):
+        self.assert_caught("assign powered = rail_sync && vdd_sync;",
+                           "assign powered = rail_sync;")
 
 
 class VerdictParser(unittest.TestCase):

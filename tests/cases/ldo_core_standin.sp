@@ -1,4 +1,4 @@
-.subckt ldo_core VDD VSS VOUT VSENSE VREF CLK T0 T1 T2 T3 T4 CMP_EN CMP_STROBE CMP_OUT RAIL_OK POR_N
+.subckt ldo_core VDD VSS VOUT VSENSE VREF CLK T0 T1 T2 T3 T4 CMP_EN CMP_STROBE CMP_OUT RAIL_OK VDD_OK POR_N
 .param edge=20m
 
 * LOADS ON THE ANALOG PORTS
@@ -9,11 +9,13 @@ Cclk    CLK    VSS 10f
 Cdecap  VDD    VSS 100p
 
 * POWER-ON RESET AND RAIL DETECTOR
-* POR_N follows VDD above 0.9 V and RAIL_OK above 0.1 V below the corner supply.
+* POR_N follows VDD above 0.9 V, and RAIL_OK and VDD_OK above 0.1 V below the corner supply.
 Bpor  por_src  VSS V = V(VDD,VSS) * 0.5 * (1 + tanh((V(VDD,VSS) - 0.9) / ({edge})))
 Rpor  por_src  POR_N 1k
 Brail rail_src VSS V = V(VDD,VSS) * 0.5 * (1 + tanh((V(VDD,VSS) - ({vdd} - 0.1)) / ({edge})))
 Rrail rail_src RAIL_OK 1k
+Bvdd  vdd_src  VSS V = V(VDD,VSS) * 0.5 * (1 + tanh((V(VDD,VSS) - ({vdd} - 0.1)) / ({edge})))
+Rvdd  vdd_src  VDD_OK 1k
 
 * CODE DECODE
 Bcode code VSS V = 0.5 * (1 + tanh((V(T0,VSS) - ({vdd} / 2)) / ({edge})))

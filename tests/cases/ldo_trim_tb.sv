@@ -13,6 +13,7 @@ module ldo_trim_tb;
     logic       clk = 1'b0;
     logic       por_n;
     logic       rail_ok = 1'b0;
+    logic       vdd_ok = 1'b0;
     logic       cmp = 1'bx;
     logic [4:0] trim;
     logic       ready;
@@ -27,7 +28,9 @@ module ldo_trim_tb;
     // reference state
     logic   ref_meta = 1'b0;
     logic   ref_sync = 1'b0;
-    integer ref_clocks = 0;                    // clocks seen with rail_ok synchronised
+    logic   ref_vdd_meta = 1'b0;
+    logic   ref_vdd_sync = 1'b0;
+    integer ref_clocks = 0;                    // clocks seen with both inputs synchronised
     logic   ref_done = 1'b0;
     logic   checking = 1'b0;
 
@@ -35,6 +38,7 @@ module ldo_trim_tb;
         .clk        (clk),
         .por_n      (por_n),
         .rail_ok    (rail_ok),
+        .vdd_ok     (vdd_ok),
         .cmp        (cmp),
         .trim       (trim),
         .ready      (ready),
@@ -115,16 +119,20 @@ module ldo_trim_tb;
     endtask
 
     // CYCLE MODEL
-    // The model advances on the clock from the synchronised rail_ok and is
-    // compared with the outputs 1 ns after every rising edge.
+    // The model advances on the clock from the synchronised rail_ok and vdd_ok
+    // and is compared with the outputs 1 ns after every rising edge.
     always @(posedge clk) begin
         logic seen;
-        seen = ref_sync;
+        seen = ref_sync && ref_vdd_sync;
         ref_sync = ref_meta;
         ref_meta = rail_ok;
+        ref_vdd_sync = ref_vdd_meta;
+        ref_vdd_meta = vdd_ok;
         if (!por_n) begin
             ref_meta = 1'b0;
             ref_sync = 1'b0;
+            ref_vdd_meta = 1'b0;
+            ref_vdd_sync = 1'b0;
             ref_clocks = 0;
             ref_done = 1'b0;
         end else if (!ref_done) begin
@@ -153,7 +161,15 @@ module ldo_trim_tb;
         end
     endtask
 
+    task automatic set_supply(input logic level);
+        begin
+            @(negedge clk);
+            #30 vdd_ok = level;
+        end
+    endtask
+
     // The target changes only under reset, since the outputs are checked against it.
+    // The supply is in range after each reset unless a case lowers it.
     task automatic power_on_reset(input integer code);
         begin
             @(negedge clk);
@@ -161,10 +177,13 @@ module ldo_trim_tb;
             #1 target = code;
             ref_meta = 1'b0;
             ref_sync = 1'b0;
+            ref_vdd_meta = 1'b0;
+            ref_vdd_sync = 1'b0;
             ref_clocks = 0;
             ref_done = 1'b0;
             check_outputs("por");
             rail_ok = 1'b0;
+            vdd_ok = 1'b1;
             wait_clocks(3);
             @(negedge clk);
             #10 por_n = 1'b1;
@@ -204,6 +223,7 @@ module ldo_trim_tb;
     // SEQUENCE
     initial begin
         integer code;
+        integer strobes_held;
 
         // asynchronous reset before the first clock edge
         #0 por_n = 1'b0;
@@ -263,6 +283,34 @@ module ldo_trim_tb;
         set_rail(1'b0);
         wait_clocks(10);
         check_result("drop after end");
+
+        // supply below range with rail_ok up: no count and no search
+        power_on_reset(19);
+        strobes_held = strobes;
+        set_supply(1'b0);
+        set_rail(1'b1);
+        wait_clocks(3 * RUN_CLOCKS);
+        if (trim !== 5'd16 || cmp_en !== 1'b0 || ready !== 1'b0 || strobes != strobes_held) begin
+            failures = failures + 1;
+            $display("SUPPLY HOLD FAIL trim=%0d cmp_en=%b ready=%b", trim, cmp_en, ready);
+        end
+        set_supply(1'b1);
+        wait_clocks(RUN_CLOCKS);
+        check_result("supply late");
+
+        // supply drop in the middle of bit 2
+        power_on_reset(6);
+        set_rail(1'b1);
+        wait_clocks(2 + SETTLE_CLOCKS + 45);
+        set_supply(1'b0);
+        wait_clocks(4);
+        if (trim !== 5'd16 || cmp_en !== 1'b0) begin
+            failures = failures + 1;
+            $display("SUPPLY RESTART FAIL trim=%0d cmp_en=%b", trim, cmp_en);
+        end
+        set_supply(1'b1);
+        wait_clocks(RUN_CLOCKS);
+        check_result("supply drop in search");
 
         // por_n in the middle of the search
         power_on_reset(5);

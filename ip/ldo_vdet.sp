@@ -1,0 +1,61 @@
+.subckt ldo_vdet VDD VSS VREF IB VDD_OK
+
+* SUPPLY DIVIDER
+* 20.8 kOhm units of rppd at 1 um width, 3.9 uA at 1.12 V. VDD_OK rises when
+* 5/13.98 of VDD passes VREF (1.118 V), and the switch then shorts xrh (1.10 V).
+* The rising trip sits 20 mV under the least supply, about 6 sigma of mismatch.
+xrb1 div sb1 VSS rppd w=1u l=80u
+xrb2 sb1 sb2 VSS rppd w=1u l=80u
+xrb3 sb2 sb3 VSS rppd w=1u l=80u
+xrb4 sb3 sb4 VSS rppd w=1u l=80u
+xrb5 sb4 VSS VSS rppd w=1u l=80u
+xrt1 st1 div VSS rppd w=1u l=80u
+xrt2 st2 st1 VSS rppd w=1u l=80u
+xrt3 st3 st2 VSS rppd w=1u l=80u
+xrt4 st4 st3 VSS rppd w=1u l=80u
+xrt5 st5 st4 VSS rppd w=1u l=80u
+xrt6 st6 st5 VSS rppd w=1u l=80u
+xrt7 st7 st6 VSS rppd w=1u l=80u
+xrt8 st8 st7 VSS rppd w=1u l=80u
+xrt9 top st8 VSS rppd w=1u l=58u ; 0.725 unit
+xrh VDD top VSS rppd w=1u l=20u ; 0.25 unit, 16 mV of hysteresis
+xmh top okb VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=0.8p ad=0.76p ps=6.4u pd=5.52u ; 1 kOhm on, a fifth of xrh
+
+* BIAS MIRROR
+xmpb IB IB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 as=0.8p ad=0.76p ps=6.4u pd=5.52u ; 1.25 uA in, IC 2.5, VDSAT 0.12 V
+xmt tail IB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 as=0.8p ad=0.76p ps=6.4u pd=5.52u ; 0.3 V of VSD left at 1.12 V
+xms o2 IB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 as=0.8p ad=0.76p ps=6.4u pd=5.52u ; second-stage source
+
+* INPUT STAGE
+* PMOS pair with its well on the common source, as in the error amplifier, so
+* it still has headroom at 0.36 to 0.40 V of input and 1.1 V of supply.
+xm1 d1 VREF tail tail sg13_lv_pmos w=10u l=2u ng=2 as=2p ad=1.9p ps=14.4u pd=12.76u ; IC 0.5, WL = 20 um2 for 1.6 mV pair sigma
+xm2 o1 div tail tail sg13_lv_pmos w=10u l=2u ng=2 as=2p ad=1.9p ps=14.4u pd=12.76u
+xm3 d1 d1 VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long mirror, low gm against the pair
+xm4 o1 d1 VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* SECOND STAGE
+* xm5 is twice xm4 at twice the current, so o1 balances at the diode voltage.
+* The weak sink holds o2 low until the bias is above a tenth of nominal.
+xm5 o2 o1 VSS VSS sg13_lv_nmos w=4u l=4u ng=2 as=0.8p ad=0.76p ps=6.4u pd=5.52u
+xmw1 o2 VDD w1 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmw2 w1 VDD w2 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmw3 w2 VDD w3 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmw4 w3 VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* OUTPUT
+xi1n okb o2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; L = 0.5 um limits the crowbar on a slow edge
+xi1p okb o2 VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi2n VDD_OK okb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi2p VDD_OK okb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* WIRE LOADS
+* 0.1 fF per um of route and 1 fF a via stack
+Cw_div div VSS 8f ; 60 um from the resistor array, 2 vias
+Cw_vref VREF VSS 4f
+Cw_tail tail VSS 3f
+Cw_o1 o1 VSS 3f
+Cw_o2 o2 VSS 3f
+Cw_top top VSS 4f
+
+.ends ldo_vdet

@@ -1,6 +1,6 @@
 # Trimmed NMOS-pass LDO for a CDR ring VCO (IHP SG13G2)
 
-This IP is a low-dropout regulator that supplies 0.95 V to the ring VCO of a 10 Gb/s CDR. It runs from 1.14 to 1.32 V over -40 to 105 C and carries 0.2 to 2 mA into 200 pF. The pass device is an lv NMOS source follower whose gate sits above the supply, driven by an hv gate driver on an auxiliary rail that a clocked charge pump raises to nearly twice VDD. A PMOS-input folded-cascode error amplifier closes the loop through an rppd divider, and a 5-bit successive-approximation search trims the divider tap once at power-up against the bench reference.
+This IP is a low-dropout regulator that supplies 0.95 V to the ring VCO of a 10 Gb/s CDR. It runs from 1.14 to 1.32 V over -40 to 105 C and carries 0.2 to 2 mA into 200 pF. The pass device is an lv NMOS source follower whose gate sits above the supply, driven by an hv gate driver on an auxiliary rail that a clocked charge pump raises to nearly twice VDD. A PMOS-input folded-cascode error amplifier closes the loop through an rppd divider, and a 5-bit successive-approximation search trims the divider tap once at power-up against the bench reference. The search starts only once the auxiliary rail is up and VDD is above 1.12 V, so a slow supply ramp is not trimmed at a low supply.
 
 Every block is a hand-written ngspice subcircuit on the kit's devices, and the trim logic is synthesisable SystemVerilog that runs inside the transistor simulation through d_cosim and Icarus.
 
@@ -22,7 +22,8 @@ Every block is a hand-written ngspice subcircuit on the kit's devices, and the t
       │      └── VSENSE ◄─────────────────────────────────────────┼──┘
       │  ┌─────────────┐ RAIL_OK, POR_N, VAUX precharge, VG hold, Vgs clamp
       └─►│ ldo_startup │
-         │ ldo_bias    │ constant-gm currents for the EA, driver, comparator and detector
+         │ ldo_vdet    │ VDD_OK, supply above 1.12 V against VREF
+         │ ldo_bias    │ constant-gm currents for the EA, driver, comparator and detectors
          └─────────────┘
 ```
 
@@ -80,9 +81,9 @@ The tests, which are everything CI runs (the build, `signoff run` on every confi
 
 | Folder | Contents |
 |---|---|
-| ip/ | one subcircuit a file: ldo_pass, ldo_ea, ldo_gd, ldo_div (written by tools/gen_div.py), ldo_pump, ldo_bias, ldo_startup, ldo_cmp, then ldo_core and ldo_top |
+| ip/ | one subcircuit a file: ldo_pass, ldo_ea, ldo_gd, ldo_div (written by tools/gen_div.py), ldo_pump, ldo_bias, ldo_startup, ldo_vdet, ldo_cmp, then ldo_core and ldo_top |
 | rtl/ | the trim search (ldo_trim.sv) and its d_cosim wrapper |
-| bench/ | ngspice decks: startup, steady, loadstep, comparator, bias, pump |
+| bench/ | ngspice decks: startup, startup_slowramp, steady, loadstep, comparator, bias, vdet, pump |
 | tools/ | gm/ID tables (gmid.py), the divider generator and the steady bench's tone analysis |
 | tests/ | unit tests, their inputs in cases/, and the planted faults in faults/ |
 | signoff/ | the locked limits, the configuration and the pending list |

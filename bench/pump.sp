@@ -15,8 +15,10 @@ Xpump vdd_pump VSS CLK VAUX ldo_pump
 Vpump_aux VAUX aux 0
 
 * BIAS
-* the lv sinks that the pump does not use run straight from VDD
-Xbias VDD VSS VDD VDD ib_gd ib_su VDD ldo_bias
+* The lv sinks that the pump does not use run straight from VDD, the detector's through
+* 300 kohm. With all three on VDD the operating point did not converge at slow.
+Xbias VDD VSS VDD VDD ib_gd ib_su ib_vd ldo_bias
+Rvd VDD ib_vd 300k
 
 * GATE DRIVER
 * IN sits 5 mV under REF, so VG climbs slowly from VDD with both output branches conducting and the

@@ -1,9 +1,10 @@
 supply-in-range detector trip points on a slow supply ramp
 
 * SUPPLY AND REFERENCE
-* 0 to 1.0 V in 10 us, then up to 1.2 V and back down at 2 mV/us, so the
-* detector's delay of under 1 us moves a trip point by less than 2 mV
-Vsupply vsrc VSS pwl(0 0 10u 1.0 110u 1.2 210u 1.0)
+* 0 to 1.0 V in 10 us, then up to 60 mV over the corner supply and back down at
+* 2 mV/us, so the detector's delay of under 1 us moves a trip point by less than 2 mV
+.param tpeak={10u + (vdd + 0.06 - 1.0) / 2e3}
+Vsupply vsrc VSS pwl(0 0 10u 1.0 {tpeak} {vdd + 0.06} {2 * tpeak - 10u} 1.0)
 Rsupply vsrc vl 1
 Lsupply vl VDD 1n
 Vref vrefs VSS 0.4
@@ -22,7 +23,7 @@ Cpin VDD_OK VSS 20f
 .control
 set num_threads=1
 save v(VDD) v(VDD_OK) i(Vsupply)
-tran 20n 210u 0 20n
+tran 20n 400u 0 20n
 
 let half = 0.5 * v(VDD)
 * the logic is held in reset below about 0.8 V, so the detector is judged from 0.7 V
@@ -31,7 +32,7 @@ meas tran t_down when v(VDD_OK)=half fall=1 from=7u
 meas tran trip_up_v find v(VDD) at=$&t_up
 meas tran trip_down_v find v(VDD) at=$&t_down
 let hysteresis_mv = (trip_up_v - trip_down_v) * 1000
-meas tran ok_early max v(VDD_OK) from=7u to=50u
+meas tran ok_early max v(VDD_OK) from=7u to=30u
 
 echo "trip_up_v = $&trip_up_v"
 echo "trip_down_v = $&trip_down_v"

@@ -78,3 +78,12 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 - Seen: the driver draws 17.5 uA from VAUX at tt, 11 uA at slow and 27 uA at fast.
 - Cause: it mirrors the constant-gm bias current, which spreads -35% and +50% over the corners.
 - Fix: none yet. The pump holds VAUX at 2.08 V or more at every corner and crossing with this load.
+
+## Start-up bench: a mismatch sample that lost convergence
+- Seen: once the supply detector's bias sink was added to ldo_bias, the startup run at fast with mismatch sample 3 stopped at 4.8 us (VDD = 0.63 V) with ngspice's timestep too small at the bias block's start-up node. Nothing in the circuit was moving there, and a larger wire load on that node, a lower vntol or gmin and a second-order gear method all stopped at the same point.
+- Cause: a numerical failure that depends on the step history. The same deck with a step limit of 1 or 2 ns runs to the end and trims to 0.9472 V.
+- Fix: the startup and startup_slowramp benches limit the step to 2 ns. The sample ran in 6 min 32 s alone on one core.
+
+## Pump bench: no operating point at slow
+- Seen: with the detector's sink tied straight to VDD like the other unused lv sinks, the pump bench's operating point failed at slow (gmin and source stepping both failed).
+- Fix: the bench feeds that sink through 300 kohm, as the comparator bench does. VAUX is 2.186 V at slow, as before.

@@ -25,9 +25,7 @@ set num_threads=1
 * the logic's XSPICE devices cut trtol to 1 unless xtrtol is set, which doubles the run time
 set xtrtol=7
 save v(VOUT) v(READY) v(VDD) i(Vsupply) v(xtop.xcore.vg) v(xtop.xcore.vaux) v(xtop.RAIL_OK) v(xtop.VDD_OK) v(xtop.CMP_EN) v(xtop.CMP_STROBE) v(xtop.CMP_OUT) v(xtop.T0) v(xtop.T1) v(xtop.T2) v(xtop.T3) v(xtop.T4)
-* a 2 ns step limit: at 5 ns one mismatch sample at fast lost convergence in the bias
-* start-up node during the ramp (timestep too small at 4.8 us)
-tran 5n 36u 0 2n uic
+tran 5n 36u 0 5n uic
 
 let vgs = v(xtop.xcore.vg) - v(VOUT)
 let headroom = v(xtop.xcore.vaux) - v(xtop.xcore.vg)

@@ -77,5 +77,5 @@ A second reading of the plan and the specification reported further cases withou
      - Covered by
    * - SR1
      - On a supply ramp slower than 10 us, rail_ok rises near VDD = 1.0 V, so the one-time search runs while the loop cannot yet reach 0.95 V. The code is kept wrong, either high with READY high or at 31 with READY low and no retry. Shown before the fix by startup_slowramp at tt, where the search began at VDD = 1.026 V.
-     - A supply detector referred to VREF (ldo_vdet) trips at 1.120 V rising and 1.103 V falling. The logic starts its 32-clock count only while rail_ok and vdd_ok are both high, and starts it again if either falls during the search.
+     - A supply detector referred to VREF (ldo_vdet) trips at 1.120 V, with no hysteresis (see doc/failures.md). The logic starts its 32-clock count only while rail_ok and vdd_ok are both high, and starts it again if either falls during the search.
      - startup_slowramp, VDD to 1.0 V in 10 us and to the corner supply 30 us later (rows slow_ramp_search_supply, slow_ramp_function and slow_ramp_ready). vdet (rows supply_detect, supply_detect_quiet and supply_detect_mismatch). The logic testbench's cases "supply late" and "supply drop in search".

@@ -1,9 +1,10 @@
 .subckt ldo_vdet VDD VSS VREF IB VDD_OK
 
 * SUPPLY DIVIDER
-* 20.8 kOhm units of rppd at 1 um width, 3.9 uA at 1.12 V. VDD_OK rises when
-* 5/13.98 of VDD passes VREF (1.118 V), and the switch then shorts xrh (1.10 V).
-* The rising trip sits 20 mV under the least supply, about 6 sigma of mismatch.
+* 20.8 kOhm units of rppd at 1 um width, 3.9 uA at 1.12 V. VDD_OK is high while
+* 5/13.98 of VDD is above VREF (1.118 V), 20 mV under the least supply, about 6 sigma
+* of mismatch. There is no hysteresis: a PMOS switch across part of the string made
+* ngspice lose convergence during the supply ramp at fast.
 xrb1 div sb1 VSS rppd w=1u l=80u
 xrb2 sb1 sb2 VSS rppd w=1u l=80u
 xrb3 sb2 sb3 VSS rppd w=1u l=80u
@@ -18,8 +19,7 @@ xrt6 st6 st5 VSS rppd w=1u l=80u
 xrt7 st7 st6 VSS rppd w=1u l=80u
 xrt8 st8 st7 VSS rppd w=1u l=80u
 xrt9 top st8 VSS rppd w=1u l=58u ; 0.725 unit
-xrh VDD top VSS rppd w=1u l=20u ; 0.25 unit, 16 mV of hysteresis
-xmh top okb VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=0.8p ad=0.76p ps=6.4u pd=5.52u ; 1 kOhm on, a fifth of xrh
+xrh VDD top VSS rppd w=1u l=20u ; 0.25 unit
 
 * BIAS MIRROR
 xmpb IB IB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 as=0.8p ad=0.76p ps=6.4u pd=5.52u ; 1.25 uA in, IC 2.5, VDSAT 0.12 V

@@ -50,7 +50,7 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 ## Trim search on a slow supply ramp
 - Seen: with VDD reaching 1.0 V in 10 us and 1.2 V 30 us later (startup_slowramp, tt), the search began at VDD = 1.026 V, 0.11 V under the least supply. The code came out right at tt only because the tt part needs code 16. At slow the same run stopped at 17.1 us, inside the search, with ngspice's timestep too small in the pump's isolbox junction.
 - Cause: the logic waited only for rail_ok, which rises once VAUX is 0.8 V above VDD. On a slow ramp that happens near 1.0 V, while the loop cannot yet reach 0.95 V, and the search compared an output that was still following VDD.
-- Fix: a supply detector (ldo_vdet) compares 5/13.98 of VDD with VREF and trips at 1.120 V (1.103 V falling). The logic counts its 32 settling clocks only while both rail_ok and vdd_ok are high, and restarts the count if either falls. The same run now starts the search at 1.148 V at tt, 1.140 V at slow and 1.163 V at fast, and trims to 0.9487, 0.9492 and 0.9485 V with READY high (signoff sim, nominal, 2026-12-24).
+- Fix: a supply detector (ldo_vdet) compares 5/13.98 of VDD with VREF and trips at 1.120 V. The logic counts its 32 settling clocks only while both rail_ok and vdd_ok are high, and restarts the count if either falls. The same run now starts the search at 1.148 V at tt, 1.140 V at slow and 1.163 V at fast, and trims to 0.9487, 0.9492 and 0.9485 V with READY high (signoff sim, nominal, 2026-12-24).
 
 ## Pump: VAUX under 2.05 V at hot, low-supply crossings
 - Seen: with the first filter (6 kohm, 60 pF) the pump bench gave 2.037 V at ff, 1.14 V, 105 C with bcs passives and 2.048 V at ss, 1.14 V, 105 C with bcs.
@@ -79,10 +79,10 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 - Cause: it mirrors the constant-gm bias current, which spreads -35% and +50% over the corners.
 - Fix: none yet. The pump holds VAUX at 2.08 V or more at every corner and crossing with this load.
 
-## Start-up bench: a mismatch sample that lost convergence
-- Seen: once the supply detector's bias sink was added to ldo_bias, the startup run at fast with mismatch sample 3 stopped at 4.8 us (VDD = 0.63 V) with ngspice's timestep too small at the bias block's start-up node. Nothing in the circuit was moving there, and a larger wire load on that node, a lower vntol or gmin and a second-order gear method all stopped at the same point.
-- Cause: a numerical failure that depends on the step history. The same deck with a step limit of 1 or 2 ns runs to the end and trims to 0.9472 V.
-- Fix: the startup and startup_slowramp benches limit the step to 2 ns. The sample ran in 6 min 32 s alone on one core.
+## Supply detector: convergence lost during the ramp at fast
+- Seen: with ldo_vdet in the core, the startup runs at fast with mismatch samples 2 and 3 stopped at 4.8 to 4.9 us (VDD = 0.63 V) with ngspice's timestep too small, reported at the bias block's start-up node. Nothing in the circuit was moving there. A 2 ns step limit moved the failure from sample 3 to sample 2, and a larger wire load, a lower vntol or gmin and a second-order gear method did not help.
+- Cause: found by taking parts out of the sample 3 deck. Without the detector the run went on, and without only its hysteresis switch (a PMOS from VDD across a quarter unit of the string, off during the ramp) it went on too.
+- Fix: the detector has no hysteresis switch, so it trips at 1.120 V both ways (1.118 V falling on the 2 mV/us sweep, from its delay). The logic still starts the count again if vdd_ok falls during the search.
 
 ## Pump bench: no operating point at slow
 - Seen: with the detector's sink tied straight to VDD like the other unused lv sinks, the pump bench's operating point failed at slow (gmin and source stepping both failed).

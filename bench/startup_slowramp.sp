@@ -27,7 +27,9 @@ set num_threads=1
 * the logic's XSPICE devices cut trtol to 1 unless xtrtol is set, which doubles the run time
 set xtrtol=7
 save v(VOUT) v(READY) v(VDD) i(Vsupply) v(xtop.xcore.vg) v(xtop.xcore.vaux) v(xtop.RAIL_OK) v(xtop.VDD_OK) v(xtop.CMP_EN) v(xtop.CMP_STROBE) v(xtop.CMP_OUT) v(xtop.T0) v(xtop.T1) v(xtop.T2) v(xtop.T3) v(xtop.T4)
-tran 5n 56u 0 5n uic
+* a 2 ns step limit: at 5 ns the run at slow stopped at 17.1 us (VDD 1.03 V, the pump running)
+* with ngspice's timestep too small in the pump's isolated-well junction
+tran 5n 56u 0 2n uic
 
 let vgs = v(xtop.xcore.vg) - v(VOUT)
 let headroom = v(xtop.xcore.vaux) - v(xtop.xcore.vg)

@@ -84,6 +84,11 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 - Cause: found by taking parts out of the sample 3 deck. Without the detector the run went on, and without only its hysteresis switch (a PMOS from VDD across a quarter unit of the string, off during the ramp) it went on too.
 - Fix: the detector has no hysteresis switch, so it trips at 1.120 V both ways (1.118 V falling on the 2 mV/us sweep, from its delay). The logic still starts the count again if vdd_ok falls during the search.
 
+## Slow-ramp bench: timestep too small at slow
+- Seen: in the clean-clone CI run of 8afaa1a (2026-12-24), startup_slowramp at slow stopped at 17.1 us, with VDD at 1.031 V, VAUX at 1.96 V and the pump running, with ngspice's timestep too small at the p-well junction of the pump's isolbox. The design before the supply detector stopped at the same time in the same junction, so the detector does not cause it.
+- Cause: not found. The junction is 0.9 V in reverse there. Over the last 40 points, as the step shrank from 5 ns to 0.05 ns, the saved waveforms (VDD, VAUX, vp, both flying capacitors, one output switch's well, a plate) show only a recharge edge (fa rising 35 mV to VDD) and 20 mV of supply ringing; the junction's own currents were not saved.
+- Fix: a 2 ns step limit in this bench, as a bench setting, with no change to the circuit. The run at slow then went to the end (search at VDD = 1.140 V, VOUT 0.9492 V, code 16, READY high; signoff sim at slow, 2026-12-24).
+
 ## Pump bench: no operating point at slow
 - Seen: with the detector's sink tied straight to VDD like the other unused lv sinks, the pump bench's operating point failed at slow (gmin and source stepping both failed).
 - Fix: the bench feeds that sink through 300 kohm, as the comparator bench does. VAUX is 2.186 V at slow, as before.

@@ -51,16 +51,17 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - minor
      - A 475 ohm rppd load draws 1.84 mA at slow and 2.19 mA at fast.
      - The startup bench's 475 ohm is an ideal bench resistor standing for the VCO.
-     - startup prints iload_ma: 1.997 mA at tt, 1.998 at slow, 2.010 at fast.
+     - startup prints iload_ma: 1.997 mA at tt, 1.998 at slow, 1.997 at fast (CI run of 521462b).
 
 Recorded runs
 -------------
 
 - DR5, first startup run: ``signoff sim`` on bench/startup.sp at tt, one core, 15 min 51 s of wall time. In that run the pump never got 0.8 V above VDD (see doc/failures.md). With xtrtol = 7 the same deck took 7 min 40 s, and after the fixes a startup run takes about 6 min a corner (three corners in 6 min 12 s on three cores).
-- DR2, startup at slow (``signoff sim``, nominal): VAUX 2.184 V, least VAUX - VG after rail_ok 0.666 V, the five SAR decisions 0, 1, 1, 1, 1 (code 16, READY high), VOUT 0.9492 V after trim.
+- DR2, startup at slow, nominal (the CI run of 521462b below, and the same figures in an earlier ``signoff sim`` before the supply detector): VAUX 2.184 V, least VAUX - VG after rail_ok 0.665 V, the five SAR decisions 0, 1, 1, 1, 1 (code 16, READY high), VOUT 0.9492 V after trim.
 - DR1, steady at tt and 2 mA, supply tones of 2 and 5 mV (deck built outside signoff with the same models): 20.81 and 20.82 dB at 1.1 MHz, 19.57 and 19.58 dB at 9.9 MHz, and a phase margin of 66.52 and 66.47 degrees.
 - DR6, steady at tt and 2 mA, reltol 1e-4 and 1e-5 (same decks): ripple 0.0941 and 0.0943 mV p-p, 19.575 and 19.579 dB at 9.9 MHz, phase margin 66.52 degrees in both. The 1e-4 run took 7 min 35 s and the 1e-5 run 15 min 32 s on one core.
 - DR5, one whole ``bash .ci/run`` in a clean clone of main on 2026-12-24 (8 cores, ``signoff run`` with 12 jobs): 35 min 16 s of wall time and 217 CPU minutes, ending SIGNOFF OPEN. The spec check took 26 min. Of that, the nine steady runs took the most (8 to 12 min each, 13 min as a group), then the twelve startup runs (8 to 9 min each, 10 min as a group). The faults check took 9 min, most of it two startup reruns. An earlier run of the working tree with 6 jobs took 49 min. The run held to two cores was not made.
+- DR5, ``bash .ci/run`` in a clean clone of main at 521462b on 2026-12-24, after the supply detector and the slow-ramp bench were added (8 cores, 12 jobs): 42 min 14 s of wall time, ending SIGNOFF OPEN with exit code 0. The spec check took 32 min: the twelve startup runs 10 to 12 min each (12 min as a group), the nine steady runs 11 to 14 min each (14 min as a group), and the three startup_slowramp runs 13 to 14 min each, which started 18 min into the check and ended last. The faults check took 10 min. CPU minutes were not summed for this run.
 
 Second review
 -------------
@@ -79,3 +80,9 @@ A second reading of the plan and the specification reported further cases withou
      - On a supply ramp slower than 10 us, rail_ok rises near VDD = 1.0 V, so the one-time search runs while the loop cannot yet reach 0.95 V. The code is kept wrong, either high with READY high or at 31 with READY low and no retry. Shown before the fix by startup_slowramp at tt, where the search began at VDD = 1.026 V.
      - A supply detector referred to VREF (ldo_vdet) trips at 1.120 V, with no hysteresis (see doc/failures.md). The logic starts its 32-clock count only while rail_ok and vdd_ok are both high, and starts it again if either falls during the search.
      - startup_slowramp, VDD to 1.0 V in 10 us and to the corner supply 30 us later (rows slow_ramp_search_supply, slow_ramp_function and slow_ramp_ready). vdet (rows supply_detect, supply_detect_quiet and supply_detect_mismatch). The logic testbench's cases "supply late" and "supply drop in search".
+
+Recorded runs for the second review
+-----------------------------------
+
+- SR1, startup_slowramp before the fix (``signoff sim``, nominal): at tt the search began at VDD = 1.026 V; at slow the run stopped at 17.1 us with the timestep too small in the pump's isolated-well junction, so that case was not run to its end.
+- SR1, after the fix, the CI run of 521462b: the search began at VDD = 1.148, 1.140 and 1.163 V at tt, slow and fast, VOUT trimmed to 0.9487, 0.9492 and 0.9485 V, and READY was high at all three. The vdet bench gave a rising trip of 1.1203, 1.1206 and 1.1202 V, and 1.1105 to 1.1314 V over 30 mismatch samples at tt.

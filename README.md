@@ -39,25 +39,29 @@ Every block is a hand-written ngspice subcircuit on the kit's devices, and the t
 
 ## Results
 
-Figures are from ngspice 45 on the schematic netlists (no block is drawn yet), from one `signoff run signoff/ldo.toml` of the working tree on 2026-12-24, the run that is recorded in doc/design_review.rst. The slow corner is ss, 1.14 V, -40 C and the fast corner ff, 1.32 V, 105 C, with the matching resistor and capacitor corners. Mismatch runs use the kit's mismatch models with signoff's fixed seeds.
+Figures are from ngspice 45 on the schematic netlists (no block is drawn yet), from the `signoff run signoff/ldo.toml` inside the clean-clone CI run of commit 521462b on 2026-12-24, which is recorded in doc/design_review.rst. The slow corner is ss, 1.14 V, -40 C and the fast corner ff, 1.32 V, 105 C, with the matching resistor and capacitor corners. Mismatch runs use the kit's mismatch models with signoff's fixed seeds.
 
 | Row | Limit | tt | slow | fast | Bench and load |
 |---|---|---|---|---|---|
 | function, output after trim | 0.94 to 0.96 V | 0.9487 | 0.9492 | 0.9485 | startup, 475 ohm |
-| trim_mismatch, 3 samples a corner | 0.94 to 0.96 V | 0.9471 to 0.9487 | 0.9474 to 0.9495 | 0.9472 to 0.9488 | startup |
-| error before trim (reported) | | -11.6 to 4.8 mV | -10.9 to 4.4 mV | -14.0 to 1.5 mV | startup, nominal and 3 samples |
-| startup_time after the ramp | at most 25 us | 12.4 | 13.9 | 11.2 | startup |
+| trim_mismatch, 3 samples a corner | 0.94 to 0.96 V | 0.9484 to 0.9501 | 0.9481 to 0.9493 | 0.9482 to 0.9486 | startup |
+| error before trim (reported) | | -14.4 to 2.5 mV | -11.6 to 2.5 mV | -16.4 to 0.2 mV | startup, 3 samples |
+| startup_time after the ramp | at most 25 us | 13.1 | 13.9 | 12.2 | startup |
 | pass_vgs, largest | at most 1.2 V | 0.44 | 0.51 | 0.39 | startup |
-| quiescent, load excluded | at most 250 uA at tt | 102 | 76 | 141 | startup |
+| quiescent, load excluded | at most 250 uA at tt | 109 | 82 | 151 | startup |
 | load current | 2.00 mA | 1.997 | 1.998 | 1.997 | startup |
-| comparator_offset, sigma at the output | at most 1.5 mV | 0.61 | | | comparator, 30 samples |
+| comparator_offset, sigma at the output | at most 1.5 mV | 0.85 | | | comparator, 30 samples |
 | psr, least tone 0.1 to 99.9 MHz | at least 20 dB | 19.5 / 20.5 | 20.2 / 21.1 | 19.1 / 20.4 | steady, 2 / 0.2 mA |
 | psr_10mhz (stretch) | at least 30 dB | 19.6 / 25.8 | 20.3 / 25.9 | 19.3 / 26.2 | steady, 2 / 0.2 mA |
 | phase_margin | at least 50 deg | 66.5 / 65.0 / 62.5 | 66.0 / 64.9 / 63.2 | 65.8 / 63.6 / 60.2 | steady, 2 / 0.5 / 0.2 mA |
-| ripple | at most 1 mV p-p | 0.094 / 0.019 | 0.086 / 0.022 | 0.119 / 0.029 | steady, 2 / 0.2 mA |
+| ripple | at most 1 mV p-p | 0.094 / 0.019 | 0.086 / 0.023 | 0.119 / 0.029 | steady, 2 / 0.2 mA |
 | load_step undershoot | at most 100 mV | 62 | 52 | 76 | loadstep, 0.5 to 2 mA |
 | bias_startup | at most 10 us | 7.9 | 8.2 | 7.3 | bias |
 | VAUX with the driver's load (project row) | at least 2.05 V | 2.261 | 2.186 | 2.439 | pump |
+| supply_detect, rising trip (project row) | 1.10 to 1.14 V | 1.1203 | 1.1206 | 1.1202 | vdet |
+| supply_detect_mismatch, 30 samples (project row) | 1.10 to 1.14 V | 1.1105 to 1.1314 | | | vdet |
+| slow_ramp_search_supply, VDD when the search starts (project row) | at least 1.10 V | 1.148 | 1.140 | 1.163 | startup_slowramp |
+| slow_ramp_function, output after trim (project row) | 0.94 to 0.96 V | 0.9487 | 0.9492 | 0.9485 | startup_slowramp, READY high at all three |
 
 Rows that are not met, or not built yet, are listed in signoff/pending with their best figure and reason. Supply rejection at 2 mA misses by up to 0.9 dB. The stretch rows, the model, the noise estimate, the logic bench, reset test and flow, and every layout are still open.
 

@@ -50,7 +50,7 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 ## Trim search on a slow supply ramp
 - Seen: with VDD reaching 1.0 V in 10 us and 1.2 V 30 us later (startup_slowramp, tt), the search began at VDD = 1.026 V, 0.11 V under the least supply. The code came out right at tt only because the tt part needs code 16. At slow the same run stopped at 17.1 us, inside the search, with ngspice's timestep too small in the pump's isolbox junction.
 - Cause: the logic waited only for rail_ok, which rises once VAUX is 0.8 V above VDD. On a slow ramp that happens near 1.0 V, while the loop cannot yet reach 0.95 V, and the search compared an output that was still following VDD.
-- Fix: a supply detector (ldo_vdet) compares 5/13.98 of VDD with VREF and trips at 1.120 V. The logic counts its 32 settling clocks only while both rail_ok and vdd_ok are high, and restarts the count if either falls. The same run now starts the search at 1.148 V at tt, 1.140 V at slow and 1.163 V at fast, and trims to 0.9487, 0.9492 and 0.9485 V with READY high (signoff sim, nominal, 2026-12-24).
+- Fix: a supply detector (ldo_vdet) compares 5/13.98 of VDD with VREF and trips at 1.120 V. The logic counts its 32 settling clocks only while both rail_ok and vdd_ok are high, and restarts the count if either falls. The same run now starts the search at 1.148 V at tt, 1.140 V at slow and 1.163 V at fast, and trims to 0.9487, 0.9492 and 0.9485 V with READY high (startup_slowramp, nominal, CI run of 521462b, 2026-12-24).
 
 ## Pump: VAUX under 2.05 V at hot, low-supply crossings
 - Seen: with the first filter (6 kohm, 60 pF) the pump bench gave 2.037 V at ff, 1.14 V, 105 C with bcs passives and 2.048 V at ss, 1.14 V, 105 C with bcs.

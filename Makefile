@@ -1,12 +1,12 @@
 PYTHON ?= python3
 
-.PHONY: all logic gmid test signoff check clean
+.PHONY: all logic gmid layout pictures crossings dip test signoff check clean
 
-# startup runs come in a group of 12, slow-ramp runs in 3 and steady runs in 9, all of
-# 8 to 12 minutes; 12 jobs keep 8 cores busy while a group drains
+# the long runs come in groups (trim 9, steady 9, startup and slow ramp 3 each) of 4 to 9
+# CPU minutes each; 12 jobs keep 8 cores busy while a group drains
 JOBS ?= 12
 
-all: logic gmid
+all: logic gmid layout
 
 # LOGIC
 build/ldo_trim.vvp: rtl/ldo_trim.sv rtl/ldo_trim_cosim.sv
@@ -21,6 +21,33 @@ gmid: build/gmid/.done
 build/gmid/.done: tools/gmid.py
 	$(PYTHON) tools/gmid.py build --out build/gmid
 	touch $@
+
+# LAYOUT
+# GDS of the drawn blocks, then for the whole-regulator benches each block's extraction with its parallel fingers joined
+DRAWN = ldo_pass ldo_ea ldo_gd ldo_div
+
+layout:
+	$(PYTHON) layout/ldo_layout.py $(DRAWN)
+	for cell in $(DRAWN); do \
+	    signoff extract signoff/$$cell.toml $$cell --to build/layout/magic && \
+	    $(PYTHON) layout/merge.py build/layout/magic/$$cell.spice build/layout/$$cell.spice $$cell ip/$$cell.sp || exit 1; \
+	done
+
+# pictures in doc/, rendered by KLayout
+pictures: layout
+	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/render.py $(DRAWN)
+
+# RUNS OUTSIDE CI
+# each block's shortest bench at the crossings of supply, temperature and passive corners
+CROSSINGS = fast_low,slow_high_hot,ss_bcs,ff_wcs
+
+crossings: logic
+	signoff sim sweeps/crossings.toml core_ac loadstep steady pump comparator trim bias vdet \
+	    --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# a supply dip to 1.05 V in the MSB's settling at the slow corner
+dip: logic
+	signoff sim sweeps/dip_slow.toml dip_slow --corner slow --out build/dip
 
 # DIVIDER NETLIST
 ip/ldo_div.sp: tools/gen_div.py

@@ -42,12 +42,13 @@ Rinp inp_s inp 13k
 
 * BIAS
 * IB_CMP of the bias block sinks the comparator bias; its other outputs go to VDD through resistors.
-Xbias vdd 0 ib_ea ib_sink ib_gd ib_su ib_vd ldo_bias
+Xbias vdd 0 ib_ea ib_sink ib_gd ib_su ib_vd ib_ff ldo_bias
 Vib ib ib_sink 0
 Rea vdd ib_ea 100k
 Rgd vdd ib_gd 100k
 Rsu vdd ib_su 300k
 Rvd vdd ib_vd 300k
+Rff vdd ib_ff 200k
 
 * LOGIC DRIVERS
 Ven en_s 0 PULSE(0 {vdd} 100n 0.2n 0.2n {tenoff-100n} 1)

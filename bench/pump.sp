@@ -16,9 +16,10 @@ Vpump_aux VAUX aux 0
 
 * BIAS
 * The lv sinks that the pump does not use run straight from VDD, the detector's through
-* 300 kohm. With all three on VDD the operating point did not converge at slow.
-Xbias VDD VSS VDD VDD ib_gd ib_su ib_vd ldo_bias
+* 300 kohm and the feed-forward's through 200 kohm. With all three on VDD the operating point did not converge at slow.
+Xbias VDD VSS VDD VDD ib_gd ib_su ib_vd ib_ff ldo_bias
 Rvd VDD ib_vd 300k
+Rff VDD ib_ff 200k
 
 * GATE DRIVER
 * IN sits 5 mV under REF, so VG climbs slowly from VDD with both output branches conducting and the

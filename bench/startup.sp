@@ -1,6 +1,7 @@
-LDO power-up and trim, 10 us supply ramp
+LDO power-up and trim, 10 us supply ramp, run until 1.5 us after READY
 .include $ROOT/ip/ldo_core.sp
 .include $ROOT/ip/ldo_top.sp
+.csparam vdd_corner={vdd}
 
 * SUPPLY, REFERENCE AND CLOCK
 Vsupply vsrc VSS pwl(0 0 10u {vdd})
@@ -19,74 +20,24 @@ Rload VOUT VSS 475
 XCload VOUT VSS cap_cmim w=365u l=365u
 Cready READY VSS 20f
 
-.options method=gear
+* More Newton iterations a step (itl4) and 1 Tohm from each node to ground (rshunt)
+* make the timestep failures that ngspice lays on the pump's isolated-well junction
+* rarer. Neither moves a figure by more than a few microvolts.
+.options method=gear itl4=100 rshunt=1e12
 .control
 set num_threads=1
 * the logic's XSPICE devices cut trtol to 1 unless xtrtol is set, which doubles the run time
 set xtrtol=7
-save v(VOUT) v(READY) v(VDD) i(Vsupply) v(xtop.xcore.vg) v(xtop.xcore.vaux) v(xtop.RAIL_OK) v(xtop.VDD_OK) v(xtop.CMP_EN) v(xtop.CMP_STROBE) v(xtop.CMP_OUT) v(xtop.T0) v(xtop.T1) v(xtop.T2) v(xtop.T3) v(xtop.T4)
-tran 5n 36u 0 5n uic
 
-let vgs = v(xtop.xcore.vg) - v(VOUT)
-let headroom = v(xtop.xcore.vaux) - v(xtop.xcore.vg)
-meas tran vdd_v avg v(VDD) from=30u to=36u
-let half = 0.5 * vdd_v
-let verr = abs(v(VOUT) - 0.95)
-
-* trimmed output and load
-meas tran vout_v avg v(VOUT) from=34u to=36u
-meas tran iload_a avg v(VOUT) from=34u to=36u
-let iload_ma = iload_a / 475 * 1000
-
-* quiescent current, load excluded
-meas tran isupply_a avg i(Vsupply) from=30u to=36u
-let iq_ua = (-isupply_a - iload_a / 475) * 1e6
-
-* error before trim, from the 1 us before the search starts
-meas tran t_search when v(xtop.CMP_EN)=half rise=1
-let t_pre = t_search - 1u
-meas tran vout_pre avg v(VOUT) from=$&t_pre to=$&t_search
-let pretrim_err_mv = (vout_pre - 0.95) * 1000
-
-* time to regulated and trimmed, from the end of the ramp
-meas tran t_ready when v(READY)=half rise=1
-meas tran t_band when verr=0.01 cross=last
-let t_done = t_ready
-if t_band > t_ready
-  let t_done = t_band
-end
-let t_trimmed_us = (t_done - 10u) * 1e6
-
-* pass gate-source voltage and driver headroom
-meas tran vgs_max_v max vgs from=0 to=36u
-meas tran t_rail when v(xtop.RAIL_OK)=half rise=1
-meas tran headroom_min_v min headroom from=$&t_rail to=36u
-meas tran vaux_v avg v(xtop.xcore.vaux) from=34u to=36u
-
-* SAR decisions, comparator output after each strobe
-let k = 1
-while k <= 5
-  meas tran t_strobe when v(xtop.CMP_STROBE)=half fall=$&k
-  meas tran decision find v(xtop.CMP_OUT) at=$&t_strobe
-  let decision_bit = decision / vdd_v
-  echo "sar_decision_$&k = $&decision_bit"
-  let k = k + 1
-end
-meas tran code_t0 find v(xtop.T0) at=35u
-meas tran code_t1 find v(xtop.T1) at=35u
-meas tran code_t2 find v(xtop.T2) at=35u
-meas tran code_t3 find v(xtop.T3) at=35u
-meas tran code_t4 find v(xtop.T4) at=35u
-let code = (code_t0 + 2 * code_t1 + 4 * code_t2 + 8 * code_t3 + 16 * code_t4) / vdd_v
-
-echo "vout_v = $&vout_v"
-echo "pretrim_err_mv = $&pretrim_err_mv"
-echo "t_trimmed_us = $&t_trimmed_us"
-echo "vgs_max_v = $&vgs_max_v"
-echo "iq_ua = $&iq_ua"
-echo "iload_ma = $&iload_ma"
-echo "vaux_v = $&vaux_v"
-echo "headroom_min_v = $&headroom_min_v"
-echo "trim_code = $&code"
+* RUN AND WINDOWS
+* CMP_EN falling at READY kicks VOUT up by about 3 mV for 1 us, so the final window
+* is the half microsecond after that.
+* t_stop_max leaves room for READY 25 us after the ramp and the 1.5 us after it.
+let t_ramp_end = 10u
+let t_stop_max = 36.5u
+let t_after_ready = 1.5u
+let t_window = 0.5u
+let t_step = 5n
+.include $ROOT/bench/startup_measure.inc
 .endc
 .end

@@ -12,11 +12,12 @@ Rref vrefs VREF 1k
 Vground VSS 0 0
 
 * BIAS AND DETECTOR
-Xbias VDD VSS ib_ea ib_cmp ib_gd ib_su ib_vd ldo_bias
+Xbias VDD VSS ib_ea ib_cmp ib_gd ib_su ib_vd ib_ff ldo_bias
 Rea VDD ib_ea 100k
 Rcmp VDD ib_cmp 200k
 Rgd VDD ib_gd 100k
 Rsu VDD ib_su 300k
+Rff VDD ib_ff 200k
 Xvdet VDD VSS VREF ib_vd VDD_OK ldo_vdet
 Cpin VDD_OK VSS 20f
 

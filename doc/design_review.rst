@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reviewers who had only the specification and the plan. They worked concrete cases through it and reported eight faults, each with its failing case. The table keeps each fault, its severity, what the design does about it and the run or test that covers it. Figures are schematic simulations in ngspice 45 and name their bench and corner.
+The architecture was reviewed before any circuit work by reviewers who had only the specification and the architecture notes. They worked concrete cases through it and reported eight faults, each with its failing case. The table keeps each fault, its severity, what the design does about it and the run or test that covers it. Figures are schematic simulations in ngspice 45 and name their bench and corner.
 
 .. list-table::
    :header-rows: 1
@@ -15,33 +15,33 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
    * - DR1
      - blocker
      - An .ac or .noise analysis at ngspice's transient operating point never runs the clock, so the pump does not switch, VAUX sits near VDD and the loop is held off.
-     - Every figure of the whole regulator comes from a transient with the pump running. The steady bench takes a 2 us quiet window for the ripple, then supply tones and a series injection at VSENSE on a 100 kHz grid, read over ten whole periods.
+     - Every figure of the whole regulator comes from a transient with the pump running. The steady bench takes a 1 us quiet window for the ripple, then supply tones and a series injection at VSENSE, read over one period of the 100 kHz grid (10 us). The 0.5 mA run carries the injection tones alone, on a 200 kHz grid read over 5 us.
      - steady prints vaux_min_v and rail_ok_min_v over its window (tt, 2 mA: 2.253 V and 1.171 V). Recorded run below: 2 and 5 mV tones.
    * - DR2
      - blocker at slow
      - The doubler's recharge NMOS with its body at VSS sees 1.14 V of source-body bias at ss, -40 C, VAUX falls under load, and rail_ok at VDD + 0.5 V still rises.
      - Both recharge NMOS sit in one isolated p-well (isolbox) tied to VDD. rail_ok trips at VAUX - VDD of 0.80 V at tt (0.91 V slow, 0.67 V fast) with about 0.13 V of hysteresis. The search restarts if rail_ok falls, and READY stays low at codes 0 and 31.
-     - pump bench, VAUX 2.186 V at slow with the driver's load (project row pump_vaux). startup at slow below. Planted fault flying_caps_tenth.
+     - pump bench, VAUX 2.186 V at slow with the driver's load (project row pump_vaux). startup at slow below. The planted fault flying_caps_tenth_pump is caught by pump_vaux. The same patch aimed at function_tt (flying_caps_tenth) is a listed miss, because the pump still holds VAUX near 1.99 V and the search trims correctly.
    * - DR3
      - serious
      - At ff, 105 C and 0.2 mA a 0.8 MHz crossover with a slow gate pole leaves 41 to 50 degrees.
-     - Cc = 5.5 pF puts the crossover at 0.38 to 0.60 MHz. The gate driver draws 17.5 uA at tt from ldo_bias (27 uA at fast, where the bias currents rise by half). C_g = 10 pF gives C_VG of about 14 pF against 0.47 pF of pass C_gd, a ratio of 1/30.
+     - Cc = 5.5 pF puts the crossover at 0.38 to 0.60 MHz. The gate driver draws 17.5 uA at tt from ldo_bias (27 uA at fast, where the bias currents rise by half). C_g = 10 pF gives C_VG of about 14 pF against 0.47 pF of pass C_gd, a ratio of 1/30 at low frequency. Above the crossover C_Miller and C_gs move with VG, and the first cut's tones measured C_gd/C_VG,hf = 1/17 (about 10.5 pF holding the gate).
      - steady phase margin at 0.2, 0.5 and 2 mA: 62.5, 65.0 and 66.5 deg at tt, 63.2, 64.9 and 66.0 at slow, 60.2, 63.6 and 65.8 at fast.
    * - DR4
      - serious
      - The planned pass sizes run at IC 1.1 to 4.8 at 2 mA, where Vdsat crowds the 0.19 V of dropout and gm/gds falls.
-     - L = 0.5 um and W = 1100 um (220 fingers) put IC near 1 at 2 mA and 105 C, with Vdsat 0.16 V at tt_hot. The kit's models give gm/gds of only 11 to 16 there, not 20, so supply rejection above the loop bandwidth is about 19 to 20 dB (open, in signoff/pending).
-     - loadstep undershoot 76 mV at fast. steady psr 19.1 dB at fast, 2 mA.
+     - L = 0.5 um and W = 1100 um (220 fingers) put IC near 1 at 2 mA and 105 C, with Vdsat 0.16 V at tt_hot. The kit's models give gm/gds of only 11 to 16 there, not 20, so the first cut's supply rejection above the loop bandwidth was 19 to 20 dB. The supply feed-forward (C1 below) closes it.
+     - loadstep undershoot 75 mV at fast. steady psr at every corner, 0.2 and 2 mA.
    * - DR5
      - serious
      - The locked rows imply 185 to 280 CPU minutes.
-     - One steady bench serves supply rejection, phase margin and ripple. Core benches start from an operating point solved with VAUX held at 2.2 V. The startup bench ends at 36 us and sets xtrtol, because the XSPICE logic otherwise cuts trtol to 1.
-     - Recorded runs below.
+     - One steady bench serves supply rejection, phase margin and ripple, and its 0.5 mA run carries the loop-gain tones alone. Core benches start from an operating point solved with VAUX held at 2.2 V. The startup and trim benches stop 1.5 us after READY and set xtrtol, because the XSPICE logic otherwise cuts trtol to 1. The nine mismatch runs use the trim bench, whose supply ramp is 1 us instead of 10 us; the slow-ramp bench reaches its knee in 1 us and runs only the slow segment.
+     - Recorded runs below, and the CPU table of the clean-clone CI run.
    * - DR6
      - serious
      - At the default reltol of 1e-3 the error on VOUT is as large as the ripple limit, and a 10 MHz tone beats with the clock.
-     - The steady deck runs at reltol 1e-4 and vntol 1e-7. The 10 MHz point is a 9.9 MHz tone, and no tone sits on a pump harmonic.
-     - Recorded run below: reltol 1e-4 and 1e-5.
+     - The steady deck runs at reltol 1e-4 and vntol 1e-7, with trtol at 28. The 10 MHz point is a 9.9 MHz tone, and no tone sits on a pump harmonic.
+     - Recorded runs below: reltol 1e-4 and 1e-5, and trtol 7, 14 and 28.
    * - DR7
      - minor
      - Minimum-length tap switches near threshold at 0.4 V put the tap pole at 6 to 16 MHz and cost phase.
@@ -66,7 +66,7 @@ Recorded runs
 Second review
 -------------
 
-A second reading of the plan and the specification reported further cases without simulating them. Each case was run on the shortest bench that could show it, and each one that held is kept below with its fix and the rows that now cover it.
+A second reading of the architecture and the specification reported further cases without simulating them. Each case was run on the shortest bench that could show it, and each one that held is kept below with its fix and the rows that now cover it.
 
 .. list-table::
    :header-rows: 1
@@ -86,3 +86,131 @@ Recorded runs for the second review
 
 - SR1, startup_slowramp before the fix (``signoff sim``, nominal): at tt the search began at VDD = 1.026 V; at slow the run stopped at 17.1 us with the timestep too small in the pump's isolated-well junction, so that case was not run to its end.
 - SR1, after the fix, the CI run of 521462b: the search began at VDD = 1.148, 1.140 and 1.163 V at tt, slow and fast, VOUT trimmed to 0.9487, 0.9492 and 0.9485 V, and READY was high at all three. The vdet bench gave a rising trip of 1.1203, 1.1206 and 1.1202 V, and 1.1105 to 1.1314 V over 30 mismatch samples at tt.
+
+Review of the first cut and the supply feed-forward
+---------------------------------------------------
+
+The first cut and the supply feed-forward added to the architecture were read by reviewers before this work, against the first cut's clean-clone CI run of d7a5c25. Their findings are kept here with the fix and the run or test that covers each. C4 and C6 are part of the next stage and stay in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 32 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - blocker
+     - psr misses at fast and 2 mA, 19.1 dB flat from 2 to 10 MHz. Above the loop bandwidth the pass device's gds path and its C_gd into a gate held by C_g alone add in phase.
+     - ldo_ff, an inverting stage on VDD with a gain of about -4, injects into VG through C_x = 0.32 pF, with R_x = 1.8 Mohm and a 2 pF blocking capacitor beside it (attempts below).
+     - steady psr at every corner, 0.2 and 2 mA (row psr); tones near 0.7 MHz among those read.
+   * - C2
+     - serious
+     - ldo_vdet's trip sigma of 4.8 mV at tt leaves 3.7 sigma to the 1.138 V least supply at the pin.
+     - The input pair is 20/4 um with four fingers and the mirror 2/20 um; the second stage's source copies the first's. The sigma is 1.9 to 2.0 mV.
+     - vdet (rows supply_detect and supply_detect_mismatch); 30 samples at slow, recorded below.
+   * - C3
+     - minor
+     - The SAR's last decision compares at the code-16 tap, so the trimmed results sit 0 to 2 mV low.
+     - FB_SENSE is taken half a segment below the code-16 tap (tools/gen_div.py).
+     - trim bench, nominal and 9 mismatch runs, recorded below; tests/test_gen_div.py.
+   * - C4
+     - serious
+     - Nothing measures the supply rejection from 1 to 100 kHz.
+     - Not fixed in this stage: the model and a long transistor run at 10 kHz come in the next.
+     - signoff/pending row psr_low_band.
+   * - C5
+     - serious
+     - CI took 264 CPU minutes and 44 minutes of wall time on 8 cores.
+     - Shorter runs: the trim bench for the mismatch runs, startup ending after READY, the steady bench's 0.5 mA run with the loop-gain tones alone and trtol 28, the slow-ramp bench's short knee.
+     - CPU table of the clean-clone CI run below.
+   * - C6
+     - serious
+     - The logic bench runs from the unit tests, and the pending list called it not built.
+     - The pending row now says what exists. The signoff command bench comes in the next stage.
+     - signoff/pending rows logic_bench and logic_reset.
+   * - C7
+     - minor
+     - ldo_startup had no wire loads, the bias bench loaded ldo_bias with stand-ins, and the startup measurement had no test.
+     - Wire loads in ldo_startup; the bias bench loads ldo_bias with the EA, the gate driver behind its enable, ldo_ff, the comparator, the detectors and the start-up block; one measurement include for startup, startup_slowramp and trim.
+     - bias (row bias_startup); tests/test_startup_measure.py on PWL waveforms with known answers.
+   * - FF1
+     - serious
+     - R_x sized from R_x·C_x = C_g/G_VG (about 340 kohm) over-injects at 0.2 mA, about 18.5 dB near 0.77 MHz.
+     - R_x sized at 0.2 mA: 1.8 Mohm. The smallest R_x of the attempts (about 1 Mohm) gave the least figure, 25.3 dB at fast and 0.2 mA.
+     - steady psr at 0.2 mA, every corner, with tones at 0.7 and 0.9 MHz.
+   * - FF2
+     - serious
+     - A DC path from ldo_ff through R_x into VG loads the gate driver and costs VAUX headroom at slow.
+     - The 2 pF blocking cap_cmim in series with R_x.
+     - startup at slow prints the least VAUX - VG after RAIL_OK.
+   * - FF3
+     - serious
+     - The CPU table summed to 196 minutes and carried three faults where four are required.
+     - The table of the architecture was rebuilt. Here: the layout fault is planted; the logic fault comes with the logic bench.
+     - CPU table below; signoff/pending row fault_logic.
+   * - FF4
+     - serious
+     - A supply dip of under 16 clocks during a bit's settling lowers VOUT, the strobe sets the bit wrongly, and the search ends 14 mV or more high with READY asserted.
+     - A bit whose 20 clocks saw vdd_ok low is tried again. The search restarts from code 16 only after 16 low clocks in a row, or at once when rail_ok falls. The strobe is taken in the bit's 19th clock, so a dip that the two-flop synchroniser delays is still seen.
+     - The logic bench's dip cases (tests/test_trim_logic.py); the transistor dip run at slow (`make dip`), recorded below.
+   * - FF5
+     - minor
+     - The bias bench omitted ldo_ff, a new load on the constant-gm reference.
+     - ldo_ff is among the bias bench's loads.
+     - bias (row bias_startup).
+
+Supply feed-forward: sizing attempts
+------------------------------------
+
+k = gds/gm + C_gd/C_VG,hf of the pass device, read from the first cut's tones, is 0.11 at 0.2 mA and 0.13 at 2 mA. With a stage gain near -4, C_x·4 must stand near k·C_VG,hf, about 0.3 pF. Each attempt was first run on the core's AC design aid (bench/core_ac.sp through sweeps/aid.toml, VAUX from a 2.25 V source behind the pump's filter), and the adopted one on the steady bench. The aid agreed with the steady bench to 0.5 dB on the tones above 1 MHz before ldo_ff (19.46 dB against 19.5 at tt and 2 mA) and after it (26.8 dB against 27.26), and on the phase margin (66.40 against 66.42 degrees). Below 0.5 MHz the aid reads higher, because it holds VAUX fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Attempt
+     - Run
+     - Result
+   * - Gain device of eight units, Rl 46 um (rppd), C_x 14.7 um square, R_x 110 um (rhigh)
+     - core_ac, tt, slow, fast, 0.2 and 2 mA, 2026-12-24
+     - least psr 27.6 dB, but 30.5 uA in the stage at tt, over its 30 uA
+   * - Six units, Rl 56 um (14 kohm), C_x 14, 14.7 and 15.5 um square (0.29 to 0.36 pF) against R_x 60, 110 and 180 um (about 1.0, 1.8 and 2.9 Mohm)
+     - core_ac, the same corners and loads, 2026-12-24
+     - least psr 25.3 dB (R_x 60 um, fast, 0.2 mA, near 0.7 MHz: over-injection, FF1) to 28.1 dB; R_x 110 um was the best balance of the two loads
+   * - Adopted: six units, Rl 56 um, C_x 14.7 um (0.32 pF), R_x 110 um (1.8 Mohm), 2 pF blocking
+     - core_ac, then steady at tt, slow and fast (signoff sim, schematic, 2026-12-24)
+     - core_ac least 26.5 dB. steady least tone at 2 / 0.2 mA: 27.26 / 36.42 dB at tt, 27.13 / 31.79 at slow, 27.48 / 31.16 at fast (0.7 MHz tone at fast and 0.2 mA: 33.2 dB). Stage current 22.8 uA at tt, 14.9 at slow, 33.7 at fast; gain -3.7 to -4.0 (11.4 to 12.1 dB) over the corners.
+
+What C_x and its resistor touch, from the same steady runs and the startup and loadstep benches (signoff sim, schematic, 2026-12-24): phase margin at 2, 0.5 and 0.2 mA 66.42, 65.15 and 62.44 degrees at tt, 66.41, 66.2 and 63.93 at slow, 65.71, 63.48 and 60.07 at fast; ripple 0.096 / 0.020 mV p-p at tt (2 / 0.2 mA); load step undershoot 62.0, 51.8 and 75.2 mV; in startup, largest Vgs 0.443, 0.515 and 0.382 V, least VAUX - VG after RAIL_OK 0.549, 0.653 and 0.405 V, quiescent current 139.9, 110.1 and 193.4 uA (tt, slow, fast). The AC aid's .noise at its DC point (no pump running), 10 kHz to 100 MHz at tt: 132.6 uVrms at 2 mA with ldo_ff against 133.3 without, and 135.7 against 136.4 at 0.2 mA, so the stage adds no noise that this estimate can see. psr_10mhz, the stretch row, stays open: 28.5 to 30.0 dB at 2 mA, because the stage's output pole near 25 MHz leaves its injection about 20 degrees late at 10 MHz.
+
+Before the trtol of the steady bench was raised from 14 to 28, both settings and reltol 2e-4 were run at fast, 0.2 and 2 mA: the figures agreed within 0.07 dB and the ripple within 0.3%, and the two runs took 964 s and 806 s of CPU. At tt and 0.2 mA, trtol 7 and 14 gave the same figures.
+
+Recorded runs for this review
+-----------------------------
+
+- C2, vdet with 30 mismatch samples (``signoff sim``, schematic, 2026-12-24): at tt a mean trip of 1.11907 V with sigma 1.94 mV, 9.8 sigma below 1.138 V; at slow 1.11928 V with sigma 1.96 mV, 9.5 sigma. Before the change the sigma was 3.7 mV in the same run at tt (4.4 sigma). The nominal trip is 1.1192, 1.1194 and 1.1191 V at tt, slow and fast, the delay 0.5 to 0.6 us and the current 7.8 uA at tt.
+- C3, trim bench, nominal (``signoff sim``, schematic, 2026-12-24): the error after trim was -1.38, -0.83 and -1.36 mV at tt, slow and fast with FB_SENSE at the code-16 tap, and +0.71, -0.83 and +0.71 mV with it half a segment lower. Over the 9 mismatch runs of the trim bench the mean output is 0.950242 V with a spread of 0.57 mV, every run inside 0.94 to 0.96 V, and the error before trim is -10.37 to +0.58 mV.
+- FF2 and C7, startup and bias (``signoff sim``, schematic, 2026-12-24): trimmed output 0.950706, 0.95126 and 0.950724 V (codes 17, 17, 18), t_trimmed 13.0, 13.9 and 12.0 us; bias start-up 7.91, 8.25 and 7.40 us with the real loads.
+
+Crossings
+---------
+
+Each block's shortest bench was run once outside CI (``make crossings``, sweeps/crossings.toml, schematic, nominal, no mismatch) at four crossings of the specification's ranges: fast_low (ff, 1.14 V, 105 C, bcs passives), slow_high_hot (ss, 1.32 V, 105 C, wcs), ss_bcs (ss, 1.14 V, -40 C, bcs) and ff_wcs (ff, 1.32 V, 105 C, wcs). The fifth, slow and cold, is the slow corner of every CI run. Figures are given in that order. The core_ac, loadstep, steady, pump and comparator runs were made on 2026-12-24 with ldo_ff in place; the trim, bias and vdet runs on 2026-12-25 with the logic and divider of this commit.
+
+- core_ac (design aid), least supply rejection at 2 / 0.2 mA: 23.96 / 28.4, 27.4 / 37.4, 26.7 / 35.0 and 27.6 / 36.6 dB. The steady bench was run at the worst of them, fast_low: least tone 24.19 / 27.79 dB at 2 / 0.2 mA, phase margin 66.36 / 61.21 degrees, ripple 0.162 / 0.079 mV p-p, VAUX 2.065 V.
+- loadstep undershoot: 74.6, 74.6, 53.0 and 74.1 mV.
+- pump, VAUX with the driver's load: 2.081, 2.478, 2.167 and 2.468 V.
+- comparator: decides correctly at all four, with a nominal offset under 0.07 mV.
+- trim, nominal: trimmed output 0.95036, 0.95039, 0.94877 and 0.9507 V, READY high at all four (at 15.3, 15.5, 16.1 and 15.2 us); the search began at VDD = 1.1397, 1.3191, 1.1405 and 1.3172 V; largest Vgs 0.348, 0.426, 0.523 and 0.326 V; least VAUX - VG after RAIL_OK 0.629, 0.988, 0.576 and 0.895 V.
+- bias start-up with the real loads: 7.44, 7.73, 8.24 and 7.44 us.
+- vdet rising trip: 1.1191, 1.1188, 1.1192 and 1.1192 V, falling 1.7 to 2.4 mV lower.
+
+No block stopped working and no row's limit was crossed at these points, so no crossing was added as a row.
+
+Supply dip in the search
+------------------------
+
+FF4's transistor case, ``make dip`` (sweeps/dip_slow.sp, the slow corner, schematic, nominal, 2026-12-25, with the logic of this commit): the supply at the source falls to 1.05 V for 1 us, 0.7 us into the MSB's settling (the pin reaches 1.036 V). VDD_OK is low for 13 clocks and RAIL_OK stays high, but the power-on reset, which releases near 1.07 V at slow, resets the logic: the first strobe comes 51 clocks (the 32-clock wait and 19) after VDD_OK returns. The search ends at code 17 with VOUT at 0.95116 V and READY high, the code that the startup bench reaches at slow without a dip (0.95126 V, signoff sim, 2026-12-24). With the dip at 1.09 V (``--at dip_v=1.09``) the reset holds, VDD_OK is low for 12 clocks, the MSB is tried three times (seven strobes in all), and the search ends at code 17, 0.95116 V and READY high. A dip under the power-on reset's release is outside the specification's supply range; restarting from it is the intended behaviour.

@@ -1,4 +1,4 @@
-.subckt ldo_bias VDD VSS IB_EA IB_CMP IB_GD IB_SU IB_VD
+.subckt ldo_bias VDD VSS IB_EA IB_CMP IB_GD IB_SU IB_VD IB_FF
 
 * BETA MULTIPLIER
 * The VGS difference is taken on the PMOS pair, because lv PMOS keeps gm/gds
@@ -25,6 +25,7 @@ xmkick pgate su ngate VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.6
 xmea IB_EA ngate VSS VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; 4 units, IC 1.7, saturated from 0.15 V
 xmcmp IB_CMP ngate VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 2 units
 xmvd IB_VD ngate VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 unit for the supply detector
+xmff IB_FF ngate VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 2 units for the supply feed-forward
 
 * HV OUTPUTS
 xmph hgate pgate VDD VDD sg13_lv_pmos w=13.5u l=2u ng=7 as=2.854p ad=2.854p ps=18.39u pd=18.39u ; 1.125x of xmp1, 1.24 uA into the hv diode
@@ -43,5 +44,6 @@ Cw_cmp IB_CMP VSS 3f
 Cw_gd IB_GD VSS 3f
 Cw_su IB_SU VSS 3f
 Cw_vd IB_VD VSS 3f
+Cw_ff IB_FF VSS 3f
 
 .ends ldo_bias

@@ -4,6 +4,7 @@
 * STRING
 * 22.3 kohm, 32 segments of 49.9 ohm and 31.0 kohm: 54.9 kohm, 17 uA at 0.95 V
 * top and bottom are one width and two contacts each, so their ratio holds within 0.02% over corners
+* FB_SENSE is half a segment under the code-16 tap, so the search ends centred on the target
 XRbottom tap0 VSS VSS rppd w=1u l=86.54u
 XRs1 tap1 tap0 VSS rppd w=4u l=0.5u
 XRs2 tap2 tap1 VSS rppd w=4u l=0.5u
@@ -20,8 +21,9 @@ XRs12 tap12 tap11 VSS rppd w=4u l=0.5u
 XRs13 tap13 tap12 VSS rppd w=4u l=0.5u
 XRs14 tap14 tap13 VSS rppd w=4u l=0.5u
 XRs15 tap15 tap14 VSS rppd w=4u l=0.5u
-XRs16 FB_SENSE tap15 VSS rppd w=4u l=0.5u
-XRs17 tap17 FB_SENSE VSS rppd w=4u l=0.5u
+XRs16a FB_SENSE tap15 VSS rppd w=8u l=0.5u
+XRs16b tap16 FB_SENSE VSS rppd w=8u l=0.5u
+XRs17 tap17 tap16 VSS rppd w=4u l=0.5u
 XRs18 tap18 tap17 VSS rppd w=4u l=0.5u
 XRs19 tap19 tap18 VSS rppd w=4u l=0.5u
 XRs20 tap20 tap19 VSS rppd w=4u l=0.5u
@@ -70,7 +72,7 @@ XMs0_12a n1_6 T0b tap20 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4
 XMs0_12b n1_6 T0 tap19 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMs0_14a n1_7 T0b tap18 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMs0_14b n1_7 T0 tap17 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs0_16a n1_8 T0b FB_SENSE VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0_16a n1_8 T0b tap16 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMs0_16b n1_8 T0 tap15 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMs0_18a n1_9 T0b tap14 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMs0_18b n1_9 T0 tap13 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -116,10 +118,4 @@ XMs3_2a n4_1 T3b n3_2 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.6
 XMs3_2b n4_1 T3 n3_3 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMs4_0a FB T4b n4_0 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMs4_0b FB T4 n4_1 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* WIRE LOADS
-* string of about 300 um and the tree's inner routes
-Cw_fb FB VSS 20f
-Cw_sense FB_SENSE VSS 20f
-Cw_top VSENSE VSS 30f
 .ends ldo_div

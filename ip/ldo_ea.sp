@@ -30,9 +30,4 @@ XMp1 g1 top VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 XMp2 g2 top VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMq1 top np g1 VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=0.8p ad=0.76p ps=6.4u pd=5.52u
 XMq2 OUT np g2 VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=0.8p ad=0.76p ps=6.4u pd=5.52u
-
-* WIRE LOADS
-Cw_out OUT VSS 10f
-Cw_f1 f1 VSS 5f
-Cw_f2 f2 VSS 5f
 .ends ldo_ea

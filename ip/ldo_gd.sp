@@ -36,9 +36,4 @@ XCg1 VG VSS cap_cmim w=40u l=42u
 XCg2 VG VSS cap_cmim w=40u l=42u
 XCg3 VG VSS cap_cmim w=40u l=42u
 XCg4 VG VSS cap_cmim w=40u l=42u
-
-* WIRE LOADS
-Cw_vg VG VSS 30f
-Cw_in IN VSS 10f
-Cw_p3 p3 VSS 5f
 .ends ldo_gd

@@ -40,4 +40,15 @@ XMhold VDD detb VG VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u
 * two lv PMOS diodes, wells on their sources; about 1.1 V at 12 uA and slow, under 0.2 uA at the normal Vgs
 XMc1 cm cm VG VG sg13_lv_pmos w=10u l=1u ng=2 as=2p ad=1.9p ps=14.4u pd=12.76u
 XMc2 VOUT VOUT cm cm sg13_lv_pmos w=10u l=1u ng=2 as=2p ad=1.9p ps=14.4u pd=12.76u
+
+* WIRE LOADS
+* 0.1 fF per um of route and 1 fF a via stack
+Cw_por_n  POR_N   VSS 3f   ; 20 um to the block edge, 1 via
+Cw_ib     IB      VSS 8f   ; 50 um from the pin to the detector, inverter and level shift gates, 3 vias
+Cw_detb   detb    VSS 8f   ; 50 um to the hysteresis switch and the gate hold, 3 vias
+Cw_rk     rk      VSS 3f   ; 10 um from the hv to the lv inverter, 2 vias
+Cw_rail   RAIL_OK VSS 3f   ; 20 um to the block edge, 1 via
+Cw_vaux   VAUX    VSS 10f  ; 60 um along the detector, inverter and precharge, 4 vias
+Cw_vg     VG      VSS 5f   ; 30 um from the edge to the hold and the clamp, 2 vias
+Cw_vout   VOUT    VSS 3f   ; 20 um from the edge to the clamp, 1 via
 .ends ldo_startup

@@ -3,13 +3,18 @@
 * ANALOG CORE
 Xcore VDD VSS VOUT VSENSE VREF CLK T0 T1 T2 T3 T4 CMP_EN CMP_STROBE CMP_OUT RAIL_OK VDD_OK POR_N ldo_core
 
-* CLOCK BUFFER
-Xbuf_clk clk_buf CLK VDD VSS sg13g2_buf_2
+* INPUT BUFFERS
+* The analog outputs drive kit gates, as they will drive the synthesised logic.
+Xbuf_clk  clk_buf     CLK     VDD VSS sg13g2_buf_2
+Xbuf_por  por_n_buf   POR_N   VDD VSS sg13g2_buf_1
+Xbuf_rail rail_ok_buf RAIL_OK VDD VSS sg13g2_buf_1
+Xbuf_vdd  vdd_ok_buf  VDD_OK  VDD VSS sg13g2_buf_1
+Xbuf_cmp  cmp_out_buf CMP_OUT VDD VSS sg13g2_buf_1
 
 * INPUT BRIDGES
 * One threshold at half the supply, since a level between in_low and in_high
 * reads as unknown, and 0 to x to 1 on the clock is two rising edges in Verilog.
-Abridge_in [clk_buf POR_N RAIL_OK VDD_OK CMP_OUT] [clk_d por_n_d rail_ok_d vdd_ok_d cmp_d] trim_adc
+Abridge_in [clk_buf por_n_buf rail_ok_buf vdd_ok_buf cmp_out_buf] [clk_d por_n_d rail_ok_d vdd_ok_d cmp_d] trim_adc
 .model trim_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 * TRIM LOGIC
@@ -37,12 +42,12 @@ Xbuf_ready  READY      ready_a      VDD VSS sg13g2_buf_4  ; drives the pin and t
 
 * LOGIC INPUT PINS
 * The bridges draw no current, so the pins of the synthesised logic are placed
-* here as their liberty capacitance at typical, before any buffering by the flow.
-Cpin_clk     clk_buf VSS 62f   ; 22 flop clock pins of 2.8 fF
-Cpin_por     POR_N   VSS 113f  ; 22 flop reset pins of 5.1 fF
-Cpin_rail    RAIL_OK VSS 2f    ; one flop data pin
-Cpin_vdd     VDD_OK  VSS 2f
-Cpin_cmp     CMP_OUT VSS 10f   ; about five gate inputs
+* on the buffer outputs as their liberty capacitance at typical.
+Cpin_clk  clk_buf     VSS 62f   ; 22 flop clock pins of 2.8 fF
+Cpin_por  por_n_buf   VSS 113f  ; 22 flop reset pins of 5.1 fF
+Cpin_rail rail_ok_buf VSS 2f    ; one flop data pin
+Cpin_vdd  vdd_ok_buf  VSS 2f
+Cpin_cmp  cmp_out_buf VSS 10f   ; about five gate inputs
 
 * WIRE LOADS
 * 0.1 fF per um of route and 1 fF a via stack, with the logic placed beside
@@ -61,5 +66,9 @@ Cw_rail_ok    RAIL_OK    VSS 17f  ; 150 um from the start-up block, two via stac
 Cw_vdd_ok     VDD_OK     VSS 12f  ; 100 um from the supply detector, two via stacks
 Cw_por_n      POR_N      VSS 17f
 Cw_ready      READY      VSS 12f  ; 100 um to the pin, two via stacks
+Cw_por_n_buf  por_n_buf   VSS 8f  ; 60 um to the reset tree, two via stacks
+Cw_rail_buf   rail_ok_buf VSS 3f  ; 10 um to the synchroniser, two via stacks
+Cw_vdd_buf    vdd_ok_buf  VSS 3f
+Cw_cmp_buf    cmp_out_buf VSS 4f  ; 20 um to the decision logic, two via stacks
 
 .ends

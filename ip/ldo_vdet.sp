@@ -1,10 +1,8 @@
 .subckt ldo_vdet VDD VSS VREF IB VDD_OK
 
 * SUPPLY DIVIDER
-* 20.8 kOhm units of rppd at 1 um width, 3.9 uA at 1.12 V. VDD_OK is high while
-* 5/13.98 of VDD is above VREF (1.118 V), 20 mV under the least supply, about 6 sigma
-* of mismatch. There is no hysteresis: a PMOS switch across part of the string made
-* ngspice lose convergence during the supply ramp at fast.
+* VDD_OK is high while 5/13.98 of VDD is above VREF, from 1.118 V up.
+* There is no hysteresis switch, because one made ngspice lose convergence during the ramp at fast.
 xrb1 div sb1 VSS rppd w=1u l=80u
 xrb2 sb1 sb2 VSS rppd w=1u l=80u
 xrb3 sb2 sb3 VSS rppd w=1u l=80u
@@ -23,21 +21,26 @@ xrh VDD top VSS rppd w=1u l=20u ; 0.25 unit
 
 * BIAS MIRROR
 xmpb IB IB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 as=0.8p ad=0.76p ps=6.4u pd=5.52u ; 1.25 uA in, IC 2.5, VDSAT 0.12 V
-xmt tail IB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 as=0.8p ad=0.76p ps=6.4u pd=5.52u ; 0.3 V of VSD left at 1.12 V
-xms o2 IB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 as=0.8p ad=0.76p ps=6.4u pd=5.52u ; second-stage source
+xmt tail IB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 as=0.8p ad=0.76p ps=6.4u pd=5.52u ; 0.36 V of VSD left at the trip (0.29 V at slow)
 
 * INPUT STAGE
-* PMOS pair with its well on the common source, as in the error amplifier, so
-* it still has headroom at 0.36 to 0.40 V of input and 1.1 V of supply.
-xm1 d1 VREF tail tail sg13_lv_pmos w=10u l=2u ng=2 as=2p ad=1.9p ps=14.4u pd=12.76u ; IC 0.5, WL = 20 um2 for 1.6 mV pair sigma
-xm2 o1 div tail tail sg13_lv_pmos w=10u l=2u ng=2 as=2p ad=1.9p ps=14.4u pd=12.76u
-xm3 d1 d1 VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long mirror, low gm against the pair
-xm4 o1 d1 VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Wells on the common source, as in the error amplifier, for headroom at 1.1 V.
+* The trip sigma referred to VDD is 1.0 mV from the pair, 1.1 from the mirror and 0.8 from the string.
+xm1 d1 VREF tail tail sg13_lv_pmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 80 um2 a device, IC 0.6
+xm2 o1 div tail tail sg13_lv_pmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xm3 d1 d1 VSS VSS sg13_lv_nmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long, strong inversion, so its offset reaches the input scaled down
+xm4 o1 d1 VSS VSS sg13_lv_nmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SECOND STAGE
-* xm5 is twice xm4 at twice the current, so o1 balances at the diode voltage.
+* The source current is a copy of xm1's, so o2 stays low until the input stage runs.
+* A source fed from IB lifted VDD_OK near 0.7 V at slow while the tail was still charging.
+xm6 pg2 d1 VSS VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; W/L of xm3
+xm7 pg2 pg2 VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xms o2 pg2 VDD VDD sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; twice xm7
+* xm5 has twice the mirror's W/L at twice the current, so o1 trips at the diode voltage.
+* It is short to keep o1's capacitance low, which sets the delay on a slow ramp.
 * The weak sink holds o2 low until the bias is above a tenth of nominal.
-xm5 o2 o1 VSS VSS sg13_lv_nmos w=4u l=4u ng=2 as=0.8p ad=0.76p ps=6.4u pd=5.52u
+xm5 o2 o1 VSS VSS sg13_lv_nmos w=0.6u l=3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmw1 o2 VDD w1 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmw2 w1 VDD w2 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmw3 w2 VDD w3 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -56,6 +59,7 @@ Cw_vref VREF VSS 4f
 Cw_tail tail VSS 3f
 Cw_o1 o1 VSS 3f
 Cw_o2 o2 VSS 3f
+Cw_pg2 pg2 VSS 2f ; 15 um beside the second stage, 1 via
 Cw_top top VSS 4f
 
 .ends ldo_vdet

@@ -31,9 +31,10 @@ module ldo_trim_cosim (
         .cmp_strobe (cmp_strobe)
     );
 
-    // Every output is held low while por_n is low. The dac_bridge levels are
-    // fixed at the corner supply while VDD ramps, and the flops are unknown
-    // until the first reset edge reaches them.
-    assign digital_out = por_n ? {ready, cmp_en, cmp_strobe, trim} : 8'b0;
+    // The reset values are driven from por_n itself, because the flops stay
+    // unknown in Icarus until the shim delivers the first reset edge.
+    localparam logic [7:0] RESET_OUT = {3'b000, 5'b10000};  // trim at code 16
+
+    assign digital_out = por_n ? {ready, cmp_en, cmp_strobe, trim} : RESET_OUT;
 
 endmodule

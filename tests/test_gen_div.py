@@ -26,8 +26,18 @@ class GeneratedDividerTest(unittest.TestCase):
                 hits = [s for s in switches if s[1] == node and s[2] == level]
                 self.assertEqual(len(hits), 1, f"code {code}, bit {bit}")
                 node = hits[0][3]
-            expected = "FB_SENSE" if code == 16 else f"tap{32 - code}"
-            self.assertEqual(node, expected, f"code {code}")
+            self.assertEqual(node, f"tap{32 - code}", f"code {code}")
+
+    def test_sense_tap_halves_the_segment_under_code_16(self):
+        with open(os.path.join(ROOT, "ip", "ldo_div.sp")) as handle:
+            resistors = [line.split() for line in handle if line.startswith("XR")]
+        below = [r for r in resistors if r[1] == "FB_SENSE"]
+        above = [r for r in resistors if r[2] == "FB_SENSE"]
+        self.assertEqual(len(below), 1)
+        self.assertEqual(len(above), 1)
+        self.assertEqual((below[0][2], above[0][1]), ("tap15", "tap16"))
+        self.assertEqual(below[0][4:], ["rppd", "w=8u", "l=0.5u"])
+        self.assertEqual(above[0][4:], ["rppd", "w=8u", "l=0.5u"])
 
 
 if __name__ == "__main__":

@@ -12,9 +12,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import steady_post  # noqa: E402
 
 SUPPLY = [100e3, 1.1e6, 9.9e6, 49.9e6]
-INJECT = [200e3, 400e3, 800e3, 1.7e6]
+INJECT = [200e3, 400e3, 800e3, 1.8e6]
 STEP = 0.5e-9
-STOP = 16e-6
+TONE_START = 2e-6
+WINDOW_START = 3e-6
 
 
 def loop_gain(f, crossover=0.5e6, pole=1.5e6):
@@ -31,18 +32,24 @@ def true_margin(crossover=0.5e6, pole=1.5e6):
     return 90 - math.degrees(math.atan(f / pole))
 
 
-def write_case(path, rejection_db, sign=1.0, tone_start=4e-6):
-    time = np.arange(0, STOP + STEP / 2, STEP)
-    on = time >= tone_start
+def write_window(path, supply_tones=1, window_start=WINDOW_START, length=10e-6, extra=""):
+    with open(path, "w") as handle:
+        handle.write(f"tone_start_s = {TONE_START:g}\nwindow_start_s = {window_start:g}\n"
+                     f"window_length_s = {length:g}\nsupply_tones = {supply_tones}\n{extra}")
+
+
+def write_case(path, rejection_db, sign=1.0, supply_amp=2e-3, length=10e-6, gain=loop_gain):
+    time = np.arange(0, WINDOW_START + length + STEP / 2, STEP)
+    on = time >= TONE_START
     vdd = np.full_like(time, 1.2)
     vout = np.full_like(time, 0.95)
     for f, db in zip(SUPPLY, rejection_db):
-        tone = 2e-3 * np.sin(2 * math.pi * f * time) * on
+        tone = supply_amp * np.sin(2 * math.pi * f * time) * on
         vdd += tone
         vout += tone * 10 ** (-db / 20)
     vsense = vout.copy()
     for f in INJECT:
-        t = sign * loop_gain(f)
+        t = sign * gain(f)
         # VSENSE = VOUT + injection and VOUT = -T * VSENSE at that tone
         x = 2e-3 / (1 + t)
         y = -t * x
@@ -53,9 +60,15 @@ def write_case(path, rejection_db, sign=1.0, tone_start=4e-6):
             handle.write(f" {time[k]:.9e} {vout[k]:.12e} {time[k]:.9e} {vsense[k]:.12e} {time[k]:.9e} {vdd[k]:.12e}\n")
 
 
-def run(path):
-    args = ["--data", path, "--supply", ",".join(str(f) for f in SUPPLY),
+def run(path, window=None, at=None):
+    if window is None:
+        window = path + ".window"
+        if not os.path.exists(window):
+            write_window(window)
+    args = ["--data", path, "--window", window, "--supply", ",".join(str(f) for f in SUPPLY),
             "--inject", ",".join(str(f) for f in INJECT)]
+    if at is not None:
+        args += ["--at", str(at)]
     out, err = io.StringIO(), io.StringIO()
     with redirect_stdout(out), redirect_stderr(err):
         code = steady_post.main(args)
@@ -116,6 +129,64 @@ class SteadyPostTest(unittest.TestCase):
         code, figures, err = run(self.path("garbled.dat"))
         self.assertNotEqual(code, 0)
         self.assertNotIn("psr_min_db", figures)
+
+    def test_loop_only_run_gives_margin_alone(self):
+        write_case(self.path("loop.dat"), [40, 22, 26, 30], supply_amp=0.0, length=5e-6)
+        write_window(self.path("loop.win"), supply_tones=0, length=5e-6)
+        code, figures, err = run(self.path("loop.dat"), self.path("loop.win"))
+        self.assertEqual(code, 0, err)
+        self.assertNotIn("psr_min_db", figures)
+        self.assertAlmostEqual(figures["pm_deg"], true_margin(), delta=2)
+
+    def test_missing_supply_tones_fail(self):
+        write_case(self.path("none.dat"), [40, 22, 26, 30], supply_amp=0.0)
+        code, figures, err = run(self.path("none.dat"))
+        self.assertNotEqual(code, 0)
+        self.assertIn("missing at VDD", err)
+
+    def test_window_at_the_tone_onset_fails(self):
+        write_case(self.path("onset.dat"), [40, 22, 26, 30])
+        write_window(self.path("onset.win"), window_start=TONE_START)
+        code, figures, err = run(self.path("onset.dat"), self.path("onset.win"))
+        self.assertNotEqual(code, 0)
+        self.assertIn("after the tone onset", err)
+
+    def test_missing_or_garbled_window_file_fails(self):
+        write_case(self.path("win.dat"), [40, 22, 26, 30])
+        code, _, err = run(self.path("win.dat"), self.path("absent.win"))
+        self.assertNotEqual(code, 0)
+        self.assertIn("no window file", err)
+        write_window(self.path("garbled.win"), extra="window_length_s = ten\n")
+        code, _, err = run(self.path("win.dat"), self.path("garbled.win"))
+        self.assertNotEqual(code, 0)
+        with open(self.path("short.win"), "w") as handle:
+            handle.write(f"tone_start_s = {TONE_START:g}\nwindow_start_s = {WINDOW_START:g}\n")
+        code, _, err = run(self.path("win.dat"), self.path("short.win"))
+        self.assertNotEqual(code, 0)
+        self.assertIn("missing", err)
+
+    def test_no_unity_crossing_fails(self):
+        write_case(self.path("high.dat"), [40, 22, 26, 30], gain=lambda f: 100 * loop_gain(f))
+        code, figures, err = run(self.path("high.dat"))
+        self.assertNotEqual(code, 0)
+        self.assertIn("crosses unity 0 times", err)
+        self.assertNotIn("pm_deg", figures)
+
+    def test_two_unity_crossings_fail(self):
+        def bumpy(f):
+            # falls through unity at 400 kHz, comes back above it at 800 kHz
+            return {200e3: 3.0, 400e3: 0.5, 800e3: 2.0, 1.8e6: 0.2}[f] * np.exp(-1j * 1.8)
+        write_case(self.path("bumpy.dat"), [40, 22, 26, 30], gain=bumpy)
+        code, figures, err = run(self.path("bumpy.dat"))
+        self.assertNotEqual(code, 0)
+        self.assertIn("crosses unity 2 times", err)
+
+    def test_tone_named_by_at_must_be_a_supply_tone(self):
+        write_case(self.path("at.dat"), [40, 22, 26, 30])
+        code, figures, err = run(self.path("at.dat"), at=10e6)
+        self.assertNotEqual(code, 0)
+        self.assertIn("not among the supply tones", err)
+        self.assertNotIn("psr_10meg_db", figures)
 
     def test_short_run_fails(self):
         write_case(self.path("short.dat"), [40, 22, 26, 30])

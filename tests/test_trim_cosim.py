@@ -20,17 +20,17 @@ RAIL_MARGIN = 10e-9                      # RAIL_OK crossing kept away from a clo
 
 # clock edges counted from the first one after RAIL_OK, which is edge 1
 EDGE_CMP_EN_RISE = 2 + 32
-EDGE_STROBE_RISE = 2 + 32 + 19
+EDGE_STROBE_RISE = 2 + 32 + 18           # strobe high in the 19th clock of a bit
 EDGE_SEARCH_END = 2 + 32 + 100
 
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.MULTILINE)
 NAMES = (
     ["t_por", "t_rail", "t_clock_last", "t_en_rise", "t_en_fall", "t_en_rise_last",
-     "t_strobe_rise_last", "t_ready", "t4_bridge_start", "en_reset_max",
-     "strobe_reset_max", "ready_reset_max", "ready_end", "vdd_end"]
+     "t_strobe_rise_last", "t_ready", "t3_bridge_start", "t4_bridge_start", "t4_reset_drop",
+     "en_reset_max", "strobe_reset_max", "ready_reset_max", "ready_end", "vdd_end"]
     + [f"t_strobe_rise{i}" for i in range(1, 6)]
     + [f"t_strobe_fall{i}" for i in range(1, 6)]
-    + [f"t{i}_reset_max" for i in range(5)]
+    + [f"t{i}_reset_max" for i in range(4)]
     + [f"t{i}_end" for i in range(5)])
 
 
@@ -132,9 +132,11 @@ class TrimCosim(unittest.TestCase):
         self.assertGreater(self.figures["ready_end"], 0.9 * VDD)
         self.assertAlmostEqual(self.figures["vdd_end"], VDD, delta=0.01)
 
-    def test_outputs_low_in_reset(self):
-        self.assertLess(abs(self.figures["t4_bridge_start"]), 1e-3)
-        for name in [f"t{i}_reset_max" for i in range(5)] + [
+    def test_reset_values(self):
+        self.assertAlmostEqual(self.figures["t4_bridge_start"], VDD, delta=1e-3)
+        self.assertLess(abs(self.figures["t3_bridge_start"]), 1e-3)
+        self.assertLess(self.figures["t4_reset_drop"], 0.1 * VDD)
+        for name in [f"t{i}_reset_max" for i in range(4)] + [
                 "en_reset_max", "strobe_reset_max", "ready_reset_max"]:
             with self.subTest(name=name):
                 self.assertLess(self.figures[name], 0.1 * VDD)

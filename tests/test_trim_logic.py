@@ -78,9 +78,30 @@ class TrimLogicBench(unittest.TestCase):
             with self.subTest(case=name):
                 self.assertIn(name, names)
 
+    def test_supply_dip_cases(self):
+        """Every dip, the 16-clock restart, chatter and a rail drop in a dip end as a clean search."""
+        found = {}
+        for word, name, target, trim, ready in RESULT.findall(self.log):
+            found.setdefault(name, []).append(word)
+        names = [f"dip {clocks} {where} bit {bit}"
+                 for bit in range(5) for clocks in (1, 8, 15)
+                 for where in ("at strobe", "after strobe", "mid")]
+        names += ["dip 16 mid bit 2", "dip 16 at strobe bit 4", "dip 16 in settling",
+                  "chatter in settling", "chatter in search", "rail drop in dip"]
+        for name in names:
+            with self.subTest(case=name):
+                self.assertIn(name, found)
+                self.assertEqual(set(found[name]), {"ok"})
+
 
 class BenchCatchesSlips(unittest.TestCase):
     """Deliberate test bugs, applied to a temporary copy of the design."""
+
+    @classmethod
+    def setUpClass(cls):
+        # a slip must add failures to those the design itself has
+        _, log = run_bench()
+        cls.design_failures = parse_verdict(log)[2]
 
     def assert_caught(self, old, new):
         text = RTL.read_text()
@@ -88,21 +109,29 @@ class BenchCatchesSlips(unittest.TestCase):
         _, log = run_bench(text.replace(old, new, 1))
         passed, _, failures = parse_verdict(log)
         self.assertFalse(passed)
-        self.assertGreater(failures, 0)
+        self.assertGreater(failures, self.design_failures)
 
     def test_strobe_one_clock_early(self):
-        self.assert_caught("STROBE_COUNT = 5'd18", "STROBE_COUNT = 5'd17")
+        self.assert_caught("STROBE_COUNT = 5'd17", "STROBE_COUNT = 5'd16")
+
+    def test_strobe_in_the_last_clock(self):
+        # the synchronised vdd_ok then sees a dip at the strobe only in the next bit
+        self.assert_caught("STROBE_COUNT = 5'd17", "STROBE_COUNT = 5'd18")
 
     def test_decision_polarity(self):
         self.assert_caught("assign decided = cmp ?", "assign decided = !cmp ?")
 
     def test_no_restart_on_rail_drop(self):
-        self.assert_caught("end else if (!powered && state != DONE) begin",
-                           "end else if (1'b0) begin")
+        self.assert_caught("assign restart = !rail_sync || supply_lost;",
+                           "assign restart = supply_lost;")
 
     def test_supply_not_waited_for(self):
         self.assert_caught("assign powered = rail_sync && vdd_sync;",
                            "assign powered = rail_sync;")
+
+    def test_dip_not_repeated(self):
+        self.assert_caught("assign bit_dipped = dipped || !vdd_sync;",
+                           "assign bit_dipped = 1'b0;")
 
 
 class VerdictParser(unittest.TestCase):

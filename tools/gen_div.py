@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Writes ip/ldo_div.sp, the trim divider: a regular rppd string and its 5-level tap tree."""
 import sys
 
 N_SEGMENTS = 32
@@ -7,12 +6,9 @@ N_SEGMENTS = 32
 BOTTOM = "rppd w=1u l=86.54u"   # 22.3 kohm under the first tap
 TOP = "rppd w=1u l=120.3u"      # 31.0 kohm above the last tap
 SEGMENT = "rppd w=4u l=0.5u"    # 49.9 ohm, 2.05 mV of output a code
+HALF = "rppd w=8u l=0.5u"       # half a segment, with contacts of twice the width
+SENSE_SEGMENT = 16              # FB_SENSE sits in the middle of the segment under the code-16 tap
 SWITCH = "sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
-
-
-def tap(j):
-    # the comparator senses the code-16 tap
-    return "FB_SENSE" if j == 16 else f"tap{j}"
 
 
 def main(path):
@@ -24,11 +20,16 @@ def main(path):
     w("* STRING")
     w("* 22.3 kohm, 32 segments of 49.9 ohm and 31.0 kohm: 54.9 kohm, 17 uA at 0.95 V")
     w("* top and bottom are one width and two contacts each, so their ratio holds within 0.02% over corners")
-    w(f"XRbottom {tap(0)} VSS VSS {BOTTOM}")
-    node = tap(0)
+    w("* FB_SENSE is half a segment under the code-16 tap, so the search ends centred on the target")
+    w("XRbottom tap0 VSS VSS " + BOTTOM)
+    node = "tap0"
     for j in range(1, N_SEGMENTS + 1):
-        nxt = tap(j)
-        w(f"XRs{j} {nxt} {node} VSS {SEGMENT}")
+        nxt = f"tap{j}"
+        if j == SENSE_SEGMENT:
+            w(f"XRs{j}a FB_SENSE {node} VSS {HALF}")
+            w(f"XRs{j}b {nxt} FB_SENSE VSS {HALF}")
+        else:
+            w(f"XRs{j} {nxt} {node} VSS {SEGMENT}")
         node = nxt
     w(f"XRtop VSENSE {node} VSS {TOP}")
     w("")
@@ -40,7 +41,7 @@ def main(path):
     w("* TAP TREE")
     w("* L = 0.5 um keeps the switches well above threshold at 0.4 V and -40 C; they carry no string current.")
     w("* Code k selects tap 32 - k, so a higher code lowers the feedback ratio and raises VOUT.")
-    level_nodes = [tap(32 - k) for k in range(32)]  # indexed by code
+    level_nodes = [f"tap{32 - k}" for k in range(32)]  # indexed by code
     for b in range(5):
         nxt = []
         for i in range(0, len(level_nodes), 2):
@@ -50,12 +51,6 @@ def main(path):
             w(f"XMs{b}_{i}b {name} T{b} {high} VSS {SWITCH}")
             nxt.append(name)
         level_nodes = nxt
-    w("")
-    w("* WIRE LOADS")
-    w("* string of about 300 um and the tree's inner routes")
-    w("Cw_fb FB VSS 20f")
-    w("Cw_sense FB_SENSE VSS 20f")
-    w("Cw_top VSENSE VSS 30f")
     w(".ends ldo_div")
     with open(path, "w") as f:
         f.write("\n".join(out) + "\n")

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Supply rejection and loop phase margin from the steady bench's tone window."""
 import argparse
 import math
 import os
@@ -13,7 +12,6 @@ class DataError(Exception):
 
 
 def read_wrdata(path, columns):
-    """Reads ngspice wrdata output: a time column before each of the vectors."""
     if not os.path.isfile(path):
         raise DataError(f"no waveform file {path}")
     rows = []
@@ -41,8 +39,39 @@ def read_wrdata(path, columns):
     return time, [data[:, 2 * k + 1] for k in range(columns)]
 
 
+WINDOW_KEYS = ("tone_start_s", "window_start_s", "window_length_s", "supply_tones")
+SETTLE_MIN_S = 0.5e-6          # loop transients after the tone onset, about five loop time constants
+TONE_PRESENT_V = 0.5e-3        # a supply tone is 2 mV at VDD when present
+
+
+def read_window(path):
+    if not os.path.isfile(path):
+        raise DataError(f"no window file {path}")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.strip()
+            if not text:
+                continue
+            name, sep, value = text.partition(" = ")
+            if not sep or name not in WINDOW_KEYS or name in values:
+                raise DataError(f"{path}:{number}: unexpected line: {text[:60]}")
+            try:
+                values[name] = float(value)
+            except ValueError:
+                raise DataError(f"{path}:{number}: not a number: {text[:60]}")
+    missing = [name for name in WINDOW_KEYS if name not in values]
+    if missing:
+        raise DataError(f"{path}: missing {', '.join(missing)}")
+    if values["supply_tones"] not in (0.0, 1.0):
+        raise DataError(f"{path}: supply_tones must be 0 or 1")
+    if values["window_start_s"] - values["tone_start_s"] < SETTLE_MIN_S - 1e-15:
+        raise DataError(f"{path}: the window starts {values['window_start_s'] - values['tone_start_s']:g} s "
+                        f"after the tone onset, under {SETTLE_MIN_S:g} s")
+    return values
+
+
 def phasors(time, signal, start, length, frequencies):
-    """Complex amplitude of each tone over a window of whole periods, uniform samples."""
     stop = start + length
     if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
         raise DataError(f"window {start:g} to {stop:g} s is not inside the run ({time[0]:g} to {time[-1]:g} s)")
@@ -64,7 +93,7 @@ def supply_rejection(vdd, vout):
 
 
 def phase_margin(frequencies, loop_gain):
-    """Interpolates the crossover of |T| in log frequency; T is positive real at DC."""
+    # crossover interpolated in log frequency; T is positive real at DC
     magnitude = np.abs(loop_gain)
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     crossings = [k for k in range(len(frequencies) - 1) if magnitude[k] >= 1 > magnitude[k + 1]]
@@ -94,37 +123,48 @@ def frequency_list(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "steady.dat"))
-    parser.add_argument("--start", type=float, default=6e-6)
-    parser.add_argument("--length", type=float, default=10e-6)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--data", default=os.path.join(folder, "steady.dat"))
+    parser.add_argument("--window", default=os.path.join(folder, "steady_window.txt"))
     parser.add_argument("--supply", type=frequency_list, required=True)
     parser.add_argument("--inject", type=frequency_list, required=True)
     parser.add_argument("--at", type=float, default=9.9e6, help="tone reported as psr_10meg_db")
     args = parser.parse_args(argv)
 
     try:
-        time, (vout, vsense, vdd) = read_wrdata(args.data, 3)
-        supply_vdd = phasors(time, vdd, args.start, args.length, args.supply)
-        supply_vout = phasors(time, vout, args.start, args.length, args.supply)
-        psr = supply_rejection(supply_vdd, supply_vout)
         if args.at not in args.supply:
             raise DataError(f"{args.at:g} Hz is not among the supply tones")
-        inject_out = phasors(time, vout, args.start, args.length, args.inject)
-        inject_sense = phasors(time, vsense, args.start, args.length, args.inject)
+        window = read_window(args.window)
+        start = window["window_start_s"]
+        length = window["window_length_s"]
+        time, (vout, vsense, vdd) = read_wrdata(args.data, 3)
+
+        if window["supply_tones"]:
+            supply_vdd = phasors(time, vdd, start, length, args.supply)
+            weak = [f for f, v in zip(args.supply, supply_vdd) if abs(v) < TONE_PRESENT_V]
+            if weak:
+                raise DataError(f"supply tone {weak[0]:g} Hz is missing at VDD")
+            supply_vout = phasors(time, vout, start, length, args.supply)
+            psr = supply_rejection(supply_vdd, supply_vout)
+
+        inject_out = phasors(time, vout, start, length, args.inject)
+        inject_sense = phasors(time, vsense, start, length, args.inject)
         loop_gain = -inject_out / inject_sense
         crossover, margin = phase_margin(args.inject, loop_gain)
     except DataError as error:
         print(f"steady_post: {error}", file=sys.stderr)
         return 1
 
-    for f, value in zip(args.supply, psr):
-        print(f"supply tone {f:.4g} Hz: rejection {value:.2f} dB")
+    if window["supply_tones"]:
+        for f, value in zip(args.supply, psr):
+            print(f"supply tone {f:.4g} Hz: rejection {value:.2f} dB")
     for f, t in zip(args.inject, loop_gain):
         print(f"injection tone {f:.4g} Hz: loop gain {20 * math.log10(abs(t)):.2f} dB, {math.degrees(np.angle(t)):.1f} deg")
     print(f"crossover_hz = {crossover:.4g}")
-    print(f"psr_min_db = {np.min(psr):.3f}")
-    print(f"psr_10meg_db = {psr[args.supply.index(args.at)]:.3f}")
+    if window["supply_tones"]:
+        print(f"psr_min_db = {np.min(psr):.3f}")
+        print(f"psr_10meg_db = {psr[args.supply.index(args.at)]:.3f}")
     print(f"pm_deg = {margin:.2f}")
     return 0
 

@@ -7,8 +7,15 @@ module ldo_trim_tb;
     localparam real PERIOD = 100.0;            // 10 MHz
     localparam integer SETTLE_CLOCKS = 32;
     localparam integer BIT_CLOCKS = 20;
+    localparam integer STROBE_CLOCK = BIT_CLOCKS - 2;  // strobe high in the 19th clock of a bit
+    localparam integer LOST_CLOCKS = 16;       // vdd_ok low this long in a row stops the search
     localparam integer SEARCH_CLOCKS = 5 * BIT_CLOCKS;
     localparam integer RUN_CLOCKS = 2 + SETTLE_CLOCKS + SEARCH_CLOCKS + 6;
+    localparam real RECOVER = 1000.0;          // VOUT back in 1 us after vdd_ok returns
+
+    localparam integer M_SETTLE = 0;
+    localparam integer M_SEARCH = 1;
+    localparam integer M_DONE = 2;
 
     logic       clk = 1'b0;
     logic       por_n;
@@ -24,14 +31,25 @@ module ldo_trim_tb;
     integer failures = 0;
     integer checks = 0;
     integer strobes = 0;
+    realtime vdd_rise = -1.0e9;                // last rising edge of vdd_ok
+    logic [15:0] lfsr = 16'hACE1;              // chatter pattern, fixed
 
     // reference state
     logic   ref_meta = 1'b0;
     logic   ref_sync = 1'b0;
     logic   ref_vdd_meta = 1'b0;
     logic   ref_vdd_sync = 1'b0;
-    integer ref_clocks = 0;                    // clocks seen with both inputs synchronised
-    logic   ref_done = 1'b0;
+    integer ref_phase = M_SETTLE;
+    integer ref_settle = 0;                    // clocks of the wait seen with both inputs up
+    integer ref_bit = 4;                       // bit under test
+    integer ref_k = 0;                         // clocks of the bit under test
+    integer ref_low = 0;                       // clocks of vdd_ok low in a row, synchronised
+    logic   ref_dipped = 1'b0;
+    logic   ref_cmp = 1'b0;                    // what the comparator latches at the strobe
+    logic   ref_ready = 1'b0;
+    logic [4:0] ref_code = 5'd16;
+    integer ref_repeats = 0;
+    integer ref_restarts = 0;
     logic   checking = 1'b0;
 
     ldo_trim dut (
@@ -51,10 +69,19 @@ module ldo_trim_tb;
     // COMPARATOR MODEL
     // The output is unknown from the strobe until the latch resolves and while
     // the comparator is disabled, so a decision taken at any other edge fails.
+    // A supply dip pulls VOUT down: while vdd_ok is low, and for RECOVER after it
+    // returns, the comparator reads the output as below target, so the bit under
+    // test would be kept wrongly. A clean search ends at the target code.
+    always @(posedge vdd_ok) vdd_rise = $realtime;
+
+    function automatic logic sagging(input integer unused);
+        sagging = vdd_ok !== 1'b1 || $realtime - vdd_rise < RECOVER;
+    endfunction
+
     always @(posedge cmp_strobe) begin
         strobes = strobes + 1;
         cmp = 1'bx;
-        #5 cmp = (trim > target);
+        #5 cmp = !sagging(0) && trim > target;
     end
 
     always @(negedge cmp_en) begin
@@ -62,86 +89,110 @@ module ldo_trim_tb;
     end
 
     // EXPECTED OUTPUTS
-    function automatic logic [4:0] expected_trim(input integer clocks);
-        integer step;
-        integer bit_index;
-        logic [4:0] upper;
-        begin
-            if (clocks < SETTLE_CLOCKS) begin
-                expected_trim = 5'd16;
-            end else if (clocks >= SETTLE_CLOCKS + SEARCH_CLOCKS) begin
-                expected_trim = target[4:0];
-            end else begin
-                step = clocks - SETTLE_CLOCKS;
-                bit_index = 4 - step / BIT_CLOCKS;
-                upper = target[4:0] & ~((5'd1 << (bit_index + 1)) - 5'd1);
-                expected_trim = upper | (5'd1 << bit_index);
-            end
-        end
-    endfunction
-
-    function automatic logic expected_cmp_en(input integer clocks);
-        expected_cmp_en = clocks >= SETTLE_CLOCKS
-                       && clocks < SETTLE_CLOCKS + SEARCH_CLOCKS;
-    endfunction
-
-    function automatic logic expected_strobe(input integer clocks);
-        expected_strobe = expected_cmp_en(clocks)
-                       && (clocks - SETTLE_CLOCKS) % BIT_CLOCKS == BIT_CLOCKS - 1;
-    endfunction
-
-    function automatic logic expected_ready(input integer clocks);
-        expected_ready = clocks >= SETTLE_CLOCKS + SEARCH_CLOCKS
-                      && target != 0 && target != 31;
-    endfunction
-
     task automatic check_outputs(input string where);
         logic [4:0] want_trim;
         logic       want_en;
         logic       want_strobe;
         logic       want_ready;
         begin
-            want_trim = expected_trim(ref_clocks);
-            want_en = expected_cmp_en(ref_clocks);
-            want_strobe = expected_strobe(ref_clocks);
-            want_ready = expected_ready(ref_clocks);
+            want_trim = ref_code;
+            want_en = ref_phase == M_SEARCH;
+            want_strobe = ref_phase == M_SEARCH && ref_k == STROBE_CLOCK;
+            want_ready = ref_phase == M_DONE && ref_ready;
             checks = checks + 1;
             if (trim !== want_trim || cmp_en !== want_en
                     || cmp_strobe !== want_strobe || ready !== want_ready) begin
                 failures = failures + 1;
                 if (failures <= 20)
-                    $display("MISMATCH %s target=%0d clock=%0d t=%0t: trim=%b/%b cmp_en=%b/%b cmp_strobe=%b/%b ready=%b/%b",
-                             where, target, ref_clocks, $time, trim, want_trim,
+                    $display("MISMATCH %s target=%0d phase=%0d bit=%0d clock=%0d t=%0t: trim=%b/%b cmp_en=%b/%b cmp_strobe=%b/%b ready=%b/%b",
+                             where, target, ref_phase, ref_bit, ref_k, $time, trim, want_trim,
                              cmp_en, want_en, cmp_strobe, want_strobe,
                              ready, want_ready);
             end
         end
     endtask
 
+    task automatic reset_model;
+        begin
+            ref_meta = 1'b0;
+            ref_sync = 1'b0;
+            ref_vdd_meta = 1'b0;
+            ref_vdd_sync = 1'b0;
+            ref_phase = M_SETTLE;
+            ref_settle = 0;
+            ref_bit = 4;
+            ref_k = 0;
+            ref_low = 0;
+            ref_dipped = 1'b0;
+            ref_ready = 1'b0;
+            ref_code = 5'd16;
+        end
+    endtask
+
     // CYCLE MODEL
     // The model advances on the clock from the synchronised rail_ok and vdd_ok
-    // and is compared with the outputs 1 ns after every rising edge.
+    // and is compared with the outputs 1 ns after every rising edge. The wait
+    // counts only clocks with both up. A bit whose 20 clocks saw vdd_ok low is
+    // tried again; rail_ok low, or vdd_ok low for 16 clocks in a row, starts the
+    // wait again from code 16. Nothing changes once the search has ended.
     always @(posedge clk) begin
-        logic seen;
-        seen = ref_sync && ref_vdd_sync;
+        logic seen_rail;
+        logic seen_vdd;
+        logic lost;
+        seen_rail = ref_sync;
+        seen_vdd = ref_vdd_sync;
         ref_sync = ref_meta;
         ref_meta = rail_ok;
         ref_vdd_sync = ref_vdd_meta;
         ref_vdd_meta = vdd_ok;
         if (!por_n) begin
-            ref_meta = 1'b0;
-            ref_sync = 1'b0;
-            ref_vdd_meta = 1'b0;
-            ref_vdd_sync = 1'b0;
-            ref_clocks = 0;
-            ref_done = 1'b0;
-        end else if (!ref_done) begin
-            if (!seen)
-                ref_clocks = 0;
-            else
-                ref_clocks = ref_clocks + 1;
-            if (ref_clocks == SETTLE_CLOCKS + SEARCH_CLOCKS)
-                ref_done = 1'b1;
+            reset_model();
+        end else begin
+            lost = !seen_vdd && ref_low >= LOST_CLOCKS - 1;
+            ref_low = seen_vdd ? 0 : ref_low + 1;
+            if (ref_phase != M_DONE && (!seen_rail || lost)) begin
+                if (ref_phase == M_SEARCH)
+                    ref_restarts = ref_restarts + 1;
+                ref_phase = M_SETTLE;
+                ref_settle = 0;
+                ref_bit = 4;
+                ref_k = 0;
+                ref_dipped = 1'b0;
+                ref_code = 5'd16;
+            end else if (ref_phase == M_SETTLE) begin
+                if (!(seen_rail && seen_vdd)) begin
+                    ref_settle = 0;
+                end else if (ref_settle == SETTLE_CLOCKS - 1) begin
+                    ref_phase = M_SEARCH;
+                    ref_k = 0;
+                end else begin
+                    ref_settle = ref_settle + 1;
+                end
+            end else if (ref_phase == M_SEARCH) begin
+                if (ref_k == BIT_CLOCKS - 1) begin
+                    if (ref_dipped || !seen_vdd) begin
+                        ref_repeats = ref_repeats + 1;
+                    end else begin
+                        if (ref_cmp)
+                            ref_code[ref_bit] = 1'b0;
+                        if (ref_bit == 0) begin
+                            ref_phase = M_DONE;
+                            ref_ready = ref_code != 5'd0 && ref_code != 5'd31;
+                        end else begin
+                            ref_bit = ref_bit - 1;
+                            ref_code[ref_bit] = 1'b1;
+                        end
+                    end
+                    ref_k = 0;
+                    ref_dipped = 1'b0;
+                end else begin
+                    ref_k = ref_k + 1;
+                    if (!seen_vdd)
+                        ref_dipped = 1'b1;
+                    if (ref_k == STROBE_CLOCK)
+                        ref_cmp = !sagging(0) && ref_code > target;
+                end
+            end
         end
         #1;
         if (checking)
@@ -168,6 +219,41 @@ module ldo_trim_tb;
         end
     endtask
 
+    // vdd_ok low on exactly `clocks` rising edges, from the next falling edge
+    task automatic supply_dip(input integer clocks);
+        begin
+            @(negedge clk);
+            #30 vdd_ok = 1'b0;
+            repeat (clocks) @(negedge clk);
+            #30 vdd_ok = 1'b1;
+        end
+    endtask
+
+    // Returns 2 ns after the rising edge that leaves the model at clock `k` of
+    // bit `b` (the strobe rises at the edge that leaves it at clock 18).
+    task automatic wait_bit_clock(input integer b, input integer k);
+        begin
+            @(posedge clk);
+            #2;
+            while (!(ref_phase == M_SEARCH && ref_bit == b && ref_k == k)) begin
+                @(posedge clk);
+                #2;
+            end
+        end
+    endtask
+
+    task automatic wait_search_end;
+        integer guard;
+        begin
+            guard = 0;
+            while (ref_phase != M_DONE && guard < 20 * RUN_CLOCKS) begin
+                @(posedge clk);
+                guard = guard + 1;
+            end
+            wait_clocks(4);
+        end
+    endtask
+
     // The target changes only under reset, since the outputs are checked against it.
     // The supply is in range after each reset unless a case lowers it.
     task automatic power_on_reset(input integer code);
@@ -175,12 +261,9 @@ module ldo_trim_tb;
             @(negedge clk);
             #20 por_n = 1'b0;
             #1 target = code;
-            ref_meta = 1'b0;
-            ref_sync = 1'b0;
-            ref_vdd_meta = 1'b0;
-            ref_vdd_sync = 1'b0;
-            ref_clocks = 0;
-            ref_done = 1'b0;
+            reset_model();
+            ref_repeats = 0;
+            ref_restarts = 0;
             check_outputs("por");
             rail_ok = 1'b0;
             vdd_ok = 1'b1;
@@ -198,9 +281,24 @@ module ldo_trim_tb;
             checks = checks + 1;
             if (trim !== target[4:0] || ready !== want_ready || cmp_en !== 1'b0) begin
                 failures = failures + 1;
-                $display("RESULT FAIL %s target=%0d trim=%0d ready=%b", name, target, trim, ready);
+                $display("RESULT FAIL %s target=%0d trim=%0d ready=%b repeats=%0d restarts=%0d",
+                         name, target, trim, ready, ref_repeats, ref_restarts);
             end else begin
-                $display("RESULT ok %s target=%0d trim=%0d ready=%b", name, target, trim, ready);
+                $display("RESULT ok %s target=%0d trim=%0d ready=%b repeats=%0d restarts=%0d",
+                         name, target, trim, ready, ref_repeats, ref_restarts);
+            end
+        end
+    endtask
+
+    task automatic check_restarted(input string name, input logic want);
+        begin
+            checks = checks + 1;
+            if (want && (trim !== 5'd16 || cmp_en !== 1'b0)) begin
+                failures = failures + 1;
+                $display("RESTART FAIL %s trim=%0d cmp_en=%b", name, trim, cmp_en);
+            end else if (!want && ref_phase != M_DONE && cmp_en !== 1'b1) begin
+                failures = failures + 1;
+                $display("NO RESTART FAIL %s trim=%0d cmp_en=%b", name, trim, cmp_en);
             end
         end
     endtask
@@ -220,10 +318,51 @@ module ldo_trim_tb;
         end
     endtask
 
+    // One dip of vdd_ok on the first try of bit `b`, starting so that its first
+    // low clock is clock `k` + 1 of the bit: 17 puts the supply low when the
+    // strobe rises, 18 just after the comparator has latched, 9 in mid-settling.
+    task automatic dip_in_bit(input string where, input integer code, input integer b,
+                              input integer k, input integer clocks);
+        string name;
+        begin
+            name = $sformatf("dip %0d %s bit %0d", clocks, where, b);
+            power_on_reset(code);
+            set_rail(1'b1);
+            wait_bit_clock(b, k);
+            supply_dip(clocks);
+            wait_clocks(2);
+            #2 check_restarted(name, clocks >= LOST_CLOCKS);
+            wait_search_end();
+            check_result(name);
+        end
+    endtask
+
+    // vdd_ok chattering near its trip: lows of 1 to 3 clocks between highs of
+    // 1 to 24 clocks, from a fixed pattern, for about `clocks` clocks
+    task automatic chatter(input integer clocks);
+        integer spent;
+        integer run;
+        begin
+            spent = 0;
+            while (spent < clocks) begin
+                lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+                run = 1 + lfsr[1:0] % 3;
+                supply_dip(run);
+                lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+                run = 1 + lfsr[4:0] % 24;
+                repeat (run) @(negedge clk);
+                spent = spent + 3 + run;
+            end
+        end
+    endtask
+
     // SEQUENCE
     initial begin
         integer code;
         integer strobes_held;
+        integer b;
+        integer n;
+        integer t;
 
         // asynchronous reset before the first clock edge
         #0 por_n = 1'b0;
@@ -298,12 +437,12 @@ module ldo_trim_tb;
         wait_clocks(RUN_CLOCKS);
         check_result("supply late");
 
-        // supply drop in the middle of bit 2
+        // supply lost in the middle of bit 2: low for 20 clocks, past the 16 that stop the search
         power_on_reset(6);
         set_rail(1'b1);
         wait_clocks(2 + SETTLE_CLOCKS + 45);
         set_supply(1'b0);
-        wait_clocks(4);
+        wait_clocks(20);
         if (trim !== 5'd16 || cmp_en !== 1'b0) begin
             failures = failures + 1;
             $display("SUPPLY RESTART FAIL trim=%0d cmp_en=%b", trim, cmp_en);
@@ -321,13 +460,67 @@ module ldo_trim_tb;
         wait_clocks(RUN_CLOCKS);
         check_result("reset in search");
 
+        // SUPPLY DIPS
+        // Target 15 clears the MSB alone and target 16 clears every other bit, so
+        // between them each bit is tried once with each comparator answer.
+        for (b = 4; b >= 0; b = b - 1) begin
+            for (n = 0; n < 3; n = n + 1) begin
+                for (t = 15; t <= 16; t = t + 1) begin
+                    dip_in_bit("at strobe", t, b, STROBE_CLOCK - 1, n == 0 ? 1 : n == 1 ? 8 : 15);
+                    dip_in_bit("after strobe", t, b, STROBE_CLOCK, n == 0 ? 1 : n == 1 ? 8 : 15);
+                    dip_in_bit("mid", t, b, BIT_CLOCKS / 2 - 1, n == 0 ? 1 : n == 1 ? 8 : 15);
+                end
+            end
+        end
+
+        // 16 clocks low in a row: the search starts again from code 16 and the wait
+        dip_in_bit("mid", 16, 2, BIT_CLOCKS / 2 - 1, 16);
+        dip_in_bit("at strobe", 15, 4, STROBE_CLOCK - 1, 16);
+
+        // a 16-clock dip during the wait starts the count again
+        power_on_reset(22);
+        set_rail(1'b1);
+        wait_clocks(20);
+        supply_dip(16);
+        wait_search_end();
+        check_result("dip 16 in settling");
+
+        // chattering near the trip during the wait, then during the search
+        power_on_reset(13);
+        set_rail(1'b1);
+        wait_clocks(4);
+        chatter(150);
+        wait_search_end();
+        check_result("chatter in settling");
+
+        power_on_reset(18);
+        set_rail(1'b1);
+        wait_bit_clock(3, 5);
+        chatter(200);
+        wait_search_end();
+        check_result("chatter in search");
+
+        // rail_ok falls during a dip in the search: the search starts again at once
+        power_on_reset(27);
+        set_rail(1'b1);
+        wait_bit_clock(2, 4);
+        set_supply(1'b0);
+        wait_clocks(4);
+        set_rail(1'b0);
+        wait_clocks(3);
+        #2 check_restarted("rail drop in dip", 1'b1);
+        set_supply(1'b1);
+        set_rail(1'b1);
+        wait_search_end();
+        check_result("rail drop in dip");
+
         $display("VERDICT %s checks=%0d failures=%0d", failures == 0 ? "PASS" : "FAIL",
                  checks, failures);
         $finish;
     end
 
     initial begin
-        #10ms;
+        #100ms;
         $display("VERDICT FAIL timeout checks=%0d failures=%0d", checks, failures + 1);
         $finish;
     end

@@ -25,7 +25,7 @@ set num_threads=1
 * The default of 7 moves the event times here by less than 0.1 ns.
 set xtrtol=7
 save v(vdd) v(ready) v(xtop.clk_buf) v(xtop.por_n) v(xtop.rail_ok) v(xtop.cmp_en) v(xtop.cmp_strobe)
-+ v(xtop.t0) v(xtop.t1) v(xtop.t2) v(xtop.t3) v(xtop.t4) v(xtop.t4_a)
++ v(xtop.t0) v(xtop.t1) v(xtop.t2) v(xtop.t3) v(xtop.t4) v(xtop.t3_a) v(xtop.t4_a)
 tran 10n 23.5u
 
 * EVENT TIMES
@@ -49,12 +49,16 @@ meas tran t_strobe_rise_last when v(xtop.cmp_strobe)=0.6 rise=last
 meas tran t_ready when v(ready)=0.6 rise=1
 
 * LEVELS DURING THE RAMP, BEFORE POR_N RISES
-meas tran t4_bridge_start find v(xtop.t4_a) at=0
+* Code 16 in reset. The bridges start from 0 and take the logic's first output
+* after the d_cosim delay and one edge, and T4 then follows VDD through its buffer.
+meas tran t3_bridge_start find v(xtop.t3_a) at=1n
+meas tran t4_bridge_start find v(xtop.t4_a) at=1n
 meas tran t0_reset_max max v(xtop.t0) from=0 to=7u
 meas tran t1_reset_max max v(xtop.t1) from=0 to=7u
 meas tran t2_reset_max max v(xtop.t2) from=0 to=7u
 meas tran t3_reset_max max v(xtop.t3) from=0 to=7u
-meas tran t4_reset_max max v(xtop.t4) from=0 to=7u
+let t4_below_vdd = v(vdd) - v(xtop.t4)
+meas tran t4_reset_drop max t4_below_vdd from=4u to=7u
 meas tran en_reset_max max v(xtop.cmp_en) from=0 to=7u
 meas tran strobe_reset_max max v(xtop.cmp_strobe) from=0 to=7u
 meas tran ready_reset_max max v(ready) from=0 to=7u
@@ -72,8 +76,8 @@ echo RESULTS
 print t_por t_rail t_clock_last t_en_rise t_en_fall t_en_rise_last
 print t_strobe_rise1 t_strobe_rise2 t_strobe_rise3 t_strobe_rise4 t_strobe_rise5
 print t_strobe_fall1 t_strobe_fall2 t_strobe_fall3 t_strobe_fall4 t_strobe_fall5
-print t_strobe_rise_last t_ready t4_bridge_start
-print t0_reset_max t1_reset_max t2_reset_max t3_reset_max t4_reset_max
+print t_strobe_rise_last t_ready t3_bridge_start t4_bridge_start
+print t0_reset_max t1_reset_max t2_reset_max t3_reset_max t4_reset_drop
 print en_reset_max strobe_reset_max ready_reset_max
 print t0_end t1_end t2_end t3_end t4_end ready_end vdd_end
 .endc

@@ -1,0 +1,153 @@
+import re
+import shutil
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "tests" / "cases" / "startup_measure.sp"
+HANG_GUARD_S = 120
+
+VDD = 1.2
+IQ = 150e-6
+RAMP_END = 10e-6
+READY_DELAY = 5e-9                       # READY's 10 ns edge passes half the supply
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+ERROR = re.compile(r"^\s*error|failed!|no such vector|not available", re.IGNORECASE | re.MULTILINE)
+NAMES = ["vout_v", "iload_ma", "iq_ua", "pretrim_err_mv", "t_trimmed_us", "t_ready_us",
+         "vgs_max_v", "headroom_min_v", "vaux_v", "trim_code", "sar_code", "ready",
+         "vdd_at_search_v", "vdd_at_vdd_ok_v", "rail_lead_us"] + [
+         f"sar_decision_{k}" for k in range(1, 6)]
+
+
+class MeasurementFailed(Exception):
+    pass
+
+
+def inline_includes(text):
+    # signoff inlines the deck's $ROOT includes, the measurement block among them
+    def read(match):
+        return inline_includes((ROOT / match.group(1)).read_text())
+    return re.sub(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", read, text, flags=re.MULTILINE | re.IGNORECASE)
+
+
+def deck_text(params, replace):
+    text = inline_includes(DECK.read_text())
+    for name, value in params.items():
+        text, count = re.subn(rf"(\.param .*\b{name}=)\S+", rf"\g<1>{value}", text)
+        if count != 1:
+            raise KeyError(f"no parameter {name} in {DECK.name}")
+    for old, new in replace:
+        if old not in text:
+            raise KeyError(f"'{old}' is not in {DECK.name} or its includes")
+        text = text.replace(old, new)
+    return text
+
+
+def measure(replace=(), **params):
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on PATH")
+    with tempfile.TemporaryDirectory(prefix="startup_measure_") as folder:
+        deck = Path(folder) / "deck.sp"
+        deck.write_text(deck_text(params, replace))
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                             text=True, timeout=HANG_GUARD_S)
+    log = run.stdout + run.stderr
+    if run.returncode != 0:
+        raise MeasurementFailed(f"ngspice exit {run.returncode}:\n{log[-2000:]}")
+    error = ERROR.search(log)
+    if error:
+        raise MeasurementFailed(f"ngspice reported '{error.group(0)}':\n{log[-2000:]}")
+    figures = {name: float(value) for name, value in FIGURE.findall(log)}
+    missing = [name for name in NAMES if name not in figures]
+    if missing:
+        raise MeasurementFailed(f"figures missing: {', '.join(missing)}")
+    return figures, log
+
+
+class StartupMeasure(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.figures, cls.log = measure()
+
+    def test_final_window(self):
+        # the supply's 1 ohm carries the load and iq
+        vdd = VDD - (0.952 / 475 + IQ)
+        self.assertAlmostEqual(self.figures["vout_v"], 0.952, delta=1e-4)
+        self.assertAlmostEqual(self.figures["iload_ma"], 0.952 / 475 * 1e3, delta=1e-3)
+        self.assertAlmostEqual(self.figures["iq_ua"], IQ * 1e6, delta=0.5)
+        self.assertAlmostEqual(self.figures["vaux_v"], 2.2, delta=1e-3)
+        self.assertAlmostEqual(self.figures["ready"], VDD / vdd, delta=1e-3)
+
+    def test_run_ends_after_ready(self):
+        t_ready = 23e-6 + READY_DELAY
+        self.assertAlmostEqual(self.figures["t_ready_us"], t_ready * 1e6, delta=2e-3)
+        stop = re.search(r"stop\s+when time > ([-+0-9.eE]+)", self.log)
+        self.assertIsNotNone(stop, "no pause after READY")
+        # the pause comes at the first step past READY's rise, within one 5 ns step
+        self.assertAlmostEqual(float(stop.group(1)), t_ready + 1e-6 + 2.5e-9, delta=2.5e-9)
+
+    def test_pretrim_window(self):
+        # 0.9375 V in the microsecond before the first strobe; the search start, two
+        # microseconds and the aborted start at 11 us give -25 mV or a mix
+        self.assertAlmostEqual(self.figures["pretrim_err_mv"], -12.5, delta=0.05)
+
+    def test_search_start(self):
+        self.assertAlmostEqual(self.figures["vdd_at_search_v"], VDD - (0.925 / 475 + IQ),
+                               delta=1e-4)
+        # the last VDD_OK rise before the search, after the dip, at 9.805 us
+        supply = VDD * 9.805 / 10 - (0.925 / 475 + IQ)
+        self.assertAlmostEqual(self.figures["vdd_at_vdd_ok_v"], supply, delta=1e-3)
+        self.assertAlmostEqual(self.figures["rail_lead_us"], 0.3, delta=2e-3)
+
+    def test_sar_decisions_and_code(self):
+        decisions = [round(self.figures[f"sar_decision_{k}"]) for k in range(1, 6)]
+        self.assertEqual(decisions, [1, 0, 0, 1, 0])
+        self.assertEqual(self.figures["sar_code"], 13)
+        self.assertAlmostEqual(self.figures["trim_code"], 13, delta=0.1)
+
+    def test_gate_source_and_headroom(self):
+        # the headroom minimum before RAIL_OK (0.07 V at 5 us) is outside the window
+        self.assertAlmostEqual(self.figures["vgs_max_v"], 0.83, delta=1e-3)
+        self.assertAlmostEqual(self.figures["headroom_min_v"], 0.31, delta=1e-3)
+
+
+class TrimmedTime(unittest.TestCase):
+
+    def test_ready_before_band_entry(self):
+        figures, _ = measure(t_ready="23u", t_band="23.4u")
+        self.assertAlmostEqual(figures["t_trimmed_us"], (23.4e-6 - RAMP_END) * 1e6, delta=2e-3)
+
+    def test_ready_after_band_entry(self):
+        figures, _ = measure(t_ready="23u", t_band="21u")
+        expected = (23e-6 + READY_DELAY - RAMP_END) * 1e6
+        self.assertAlmostEqual(figures["t_trimmed_us"], expected, delta=2e-3)
+
+
+class Failures(unittest.TestCase):
+
+    def test_ready_never_rises(self):
+        with self.assertRaises(MeasurementFailed):
+            measure(t_ready="40u")
+
+    def test_ready_too_late_for_the_window(self):
+        with self.assertRaises(MeasurementFailed):
+            measure(t_ready="29.7u")
+
+    def test_missing_vector(self):
+        with self.assertRaises(MeasurementFailed):
+            measure(replace=[("Rcmp_en cmp_en_src CMP_EN 1", "Rcmp_en cmp_en_src CMP_ENABLE 1")])
+
+    def test_output_leaves_the_band(self):
+        with self.assertRaises(MeasurementFailed):
+            measure(replace=[("0.952 36u 0.952)", "0.952 23.5u 0.952 23.6u 0.965 36u 0.965)")])
+
+    def test_helper_rejects_a_missing_figure(self):
+        with self.assertRaises(MeasurementFailed):
+            measure(replace=[('echo "iq_ua = $&iq_ua"', 'echo "iq_ua ="')])
+
+
+if __name__ == "__main__":
+    unittest.main()

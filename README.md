@@ -1,6 +1,6 @@
 # Trimmed NMOS-pass LDO for a CDR ring VCO (IHP SG13G2)
 
-This IP is a low-dropout regulator that supplies 0.95 V to the ring VCO of a 10 Gb/s CDR. It runs from 1.14 to 1.32 V over -40 to 105 C and carries 0.2 to 2 mA into 200 pF. The pass device is an lv NMOS source follower whose gate sits above the supply, driven by an hv gate driver on an auxiliary rail that a clocked charge pump raises to nearly twice VDD. A PMOS-input folded-cascode error amplifier closes the loop through an rppd divider, and a 5-bit successive-approximation search trims the divider tap once at power-up against the bench reference. The search starts only once the auxiliary rail is up and VDD is above 1.12 V, so a slow supply ramp is not trimmed at a low supply.
+This IP is a low-dropout regulator that supplies 0.95 V to the ring VCO of a 10 Gb/s CDR. It runs from 1.14 to 1.32 V over -40 to 105 C and carries 0.2 to 2 mA into 200 pF. The pass device is an lv NMOS source follower whose gate sits above the supply, driven by an hv gate driver on an auxiliary rail that a clocked charge pump raises to nearly twice VDD. A PMOS-input folded-cascode error amplifier closes the loop through an rppd divider, and a 5-bit successive-approximation search trims the divider tap once at power-up against the bench reference. Above the loop's bandwidth the pass device's drain carries the supply to the output, so a small inverting stage on VDD (ldo_ff) feeds an inverted copy of the supply into the pass gate and cancels most of that leak. The search starts only once the auxiliary rail is up and VDD is above 1.12 V, so a slow supply ramp is not trimmed at a low supply.
 
 Every block is a hand-written ngspice subcircuit on the kit's devices, and the trim logic is synthesisable SystemVerilog that runs inside the transistor simulation through d_cosim and Icarus.
 
@@ -20,10 +20,13 @@ Every block is a hand-written ngspice subcircuit on the kit's devices, and the t
       │  │32 taps  │◄─────────┴─────────┴─────────┤  (SAR)   │    │  │
       │  └───▲─────┘         T[4:0], CMP_EN, STROBE└──────────┘    │  │
       │      └── VSENSE ◄─────────────────────────────────────────┼──┘
+      │  ┌────────┐  −k·vdd through C_x, R_x into VG
+      ├─►│ ldo_ff │────────────────────────────────────► VG
+      │  └────────┘
       │  ┌─────────────┐ RAIL_OK, POR_N, VAUX precharge, VG hold, Vgs clamp
       └─►│ ldo_startup │
          │ ldo_vdet    │ VDD_OK, supply above 1.12 V against VREF
-         │ ldo_bias    │ constant-gm currents for the EA, driver, comparator and detectors
+         │ ldo_bias    │ constant-gm currents for the EA, driver, ldo_ff, comparator and detectors
          └─────────────┘
 ```
 

@@ -37,10 +37,10 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 - Cause: a constant-gm reference holds gm, so its current rises with temperature (a factor of 1.62 from -40 to 105 C) and falls with the rppd sheet resistance.
 - Fix: none yet. The gm that the amplifiers see stays within -12% and +2% of tt. Flat currents would need a PTAT and CTAT mix.
 
-## Pass device gain below the budget (open)
-- Seen: the gm/ID tables give gm/gds of 10.7 to 16 for lv NMOS at IC near 1, VDS = 0.19 V and VSB = 0.95 V with L = 0.5 um, against the 20 that the plan's supply rejection budget assumed.
-- Cause: drain-induced barrier lowering at 0.19 V of drain voltage in these models. L = 2 um only reaches 17 to 24.
-- Fix: none in the first cut. The pass path alone limits the rejection to about -24 dB above the loop's bandwidth, so the 20 dB row has little margin.
+## Supply rejection flat at 19 to 20 dB above the loop bandwidth
+- Seen: the first cut's clean-clone CI run of d7a5c25 gave 19.1 dB at fast and 19.5 dB at tt (steady, 2 mA), flat from 2 to 10 MHz, under the 20 dB row.
+- Cause: the gm/ID tables give gm/gds of only 10.7 to 16 for the lv NMOS pass device at IC near 1, 0.19 V of drain voltage and L = 0.5 um, against the 20 that the budget assumed (drain-induced barrier lowering). Its gds path (-25.3 dB at 10 MHz) and its C_gd into a gate held by about 10.5 pF (1/17, not the 1/30 budgeted at low frequency) add in phase. A larger C_g or pass device buys 2 to 3 dB at most.
+- Fix: ldo_ff, an inverting stage on VDD with a gain near -4, feeds the inverted supply into VG through 0.32 pF, with 1.8 Mohm and a 2 pF blocking capacitor beside it for the band near 1 MHz. The least tone is now 27.1 to 27.5 dB at 2 mA and 31.2 to 36.4 dB at 0.2 mA (steady, schematic, signoff sim, 2026-12-24). The sizing attempts are in doc/design_review.rst.
 
 ## First startup run far over its CPU budget
 - Seen: the first startup run at tt took 15 min 51 s on one core against the 6 minutes budgeted.
@@ -92,3 +92,41 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 ## Pump bench: no operating point at slow
 - Seen: with the detector's sink tied straight to VDD like the other unused lv sinks, the pump bench's operating point failed at slow (gmin and source stepping both failed).
 - Fix: the bench feeds that sink through 300 kohm, as the comparator bench does. VAUX is 2.186 V at slow, as before.
+
+## Supply detector: trip spread under mismatch
+- Seen: 30 mismatch samples of the vdet bench at tt gave a trip sigma of 3.7 to 4.8 mV, 3.7 to 4.4 sigma below the 1.138 V least supply at the pin, where 6 were needed.
+- Cause: the 1 um input pair and the short PMOS mirror, whose threshold spread adds straight to the comparison with VREF.
+- Fix: the pair is 20/4 um with four fingers and the mirror 2/20 um, and the second stage's source is copied from the first so that its offset tracks. The sigma is 1.94 mV at tt and 1.96 mV at slow (vdet, 30 samples, signoff sim, 2026-12-24), 9.5 sigma or more.
+
+## Trim logic: a bit decided in a supply dip
+- Seen: the first cut's logic counted only 16 low clocks of vdd_ok before restarting, so a shorter dip in a bit's settling lowered VOUT and the strobe set the bit wrongly; an MSB decided so leaves the output 14 mV or more high with READY asserted.
+- Fix: a bit whose 20 clocks saw vdd_ok low is tried again. The search restarts from code 16 only after 16 low clocks in a row, or at once when rail_ok falls.
+
+## Trim logic: a dip at the strobe missed by the repeat
+- Seen: with the repeat rule in place, 15 of the logic bench's dip cases that start at a bit's strobe still kept a wrong bit.
+- Cause: vdd_ok passes the two-flop synchroniser, so a dip that starts at the strobe reached the logic only after the bit's last clock, when the bit was already kept.
+- Fix: the strobe moved from the bit's 20th clock to its 19th, so the synchronised vdd_ok of the strobe's own clock still falls inside the bit. All dip cases now end at the code of a clean search (tests/test_trim_logic.py).
+
+## Trimmed output 0 to 2 mV low
+- Seen: the first cut's 12 startup runs trimmed to between -1.9 and +0.1 mV of 0.95 V.
+- Cause: the last SAR decision compared at the code-16 tap itself, so the kept code was the one just below the target.
+- Fix: FB_SENSE is taken half a segment below the code-16 tap. The nominal trim bench moved from -1.38, -0.83 and -1.36 mV to +0.71, -0.83 and +0.71 mV at tt, slow and fast (signoff sim, 2026-12-24).
+
+## Trim bench: timestep too small in the pump's isolated well (open)
+- Seen: trim runs at slow under mismatch stopped now and then with ngspice's timestep too small at the p-well junction of the pump's isolbox, the junction of the slow-ramp note above.
+- Cause: not found.
+- Fix: itl4 = 100 and a 1 Tohm shunt from each node (rshunt) in the startup, trim and slow-ramp benches made it rarer: one failure in about 37 runs since. Neither setting moves a figure by more than a few microvolts.
+
+## Comparator disable kicks VOUT at READY (open)
+- Seen: when CMP_EN falls at READY, VOUT rises by about 3 mV for about 1 us (startup and trim benches).
+- Cause: not traced yet. The comparator's inputs hang on FB_SENSE, a tap of the feedback string, which is the likeliest path.
+- Fix: none in the circuit yet. The benches read the trimmed output over the half microsecond that starts 1 us after READY.
+
+## Trim bench: search before VOUT settles at slow (open)
+- Seen: on the trim bench's 1 us supply ramp at slow, VOUT reaches its target only about 2 us after RAIL_OK, so the 32 settling clocks at code 16 end before VOUT has settled.
+- Cause: the count starts on RAIL_OK and VDD_OK, not on VOUT; on the startup bench's 10 us ramp VOUT has settled long before.
+- Fix: none yet. The first decision still comes about 1 us after VOUT settles, and all 9 mismatch runs trim inside 0.94 to 0.96 V.
+
+## Pass array extracted finger by finger
+- Seen: Magic extracted the drawn ldo_pass as 220 separate transistors, one a finger, where the schematic has one device of 220 fingers.
+- Fix: layout/merge.py joins parallel fingers of the extracted netlist into one device with the summed width, as the schematic has it, and keeps every parasitic capacitance. The extracted benches still take about 27% more CPU than on the schematic (loadstep at tt: 175 s against 222 s).

@@ -20,7 +20,6 @@ XCload VOUT VSS cap_cmim w=365u l=365u
 * START NEAR THE PUMPED POINT
 .ic v(xcore.vaux)=2.2
 
-.options method=gear
 .control
 set num_threads=1
 save v(VOUT) v(xcore.vg) v(xcore.vaux)

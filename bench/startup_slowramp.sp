@@ -34,7 +34,7 @@ Cready READY VSS 20f
 * More Newton iterations a step (itl4) and 1 Tohm from each node to ground (rshunt)
 * make the timestep failures that ngspice lays on the pump's isolated-well junction
 * rarer. Neither moves a figure by more than a few microvolts.
-.options method=gear itl4=100 rshunt=1e12
+.options itl4=100 rshunt=1e12
 .control
 set num_threads=1
 * the logic's XSPICE devices cut trtol to 1 unless xtrtol is set, which doubles the run time

@@ -60,7 +60,7 @@ XCload VOUT VSS cap_cmim w=365u l=365u
 .ic v(xcore.vaux)=2.2
 
 * trtol at four times its default gives the figures of trtol 7 within 0.1 dB in a fifth less time
-.options method=gear reltol=1e-4 vntol=1e-7 trtol=28
+.options reltol=1e-4 vntol=1e-7 trtol=28
 .control
 set num_threads=1
 save v(VOUT) v(VSENSE) v(VDD) v(xcore.vaux) v(rail_ok)

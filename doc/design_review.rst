@@ -21,7 +21,7 @@ The architecture was reviewed before any circuit work by reviewers who had only 
      - blocker at slow
      - The doubler's recharge NMOS with its body at VSS sees 1.14 V of source-body bias at ss, -40 C, VAUX falls under load, and rail_ok at VDD + 0.5 V still rises.
      - Both recharge NMOS sit in one isolated p-well (isolbox) tied to VDD. rail_ok trips at VAUX - VDD of 0.80 V at tt (0.91 V slow, 0.67 V fast) with about 0.13 V of hysteresis. The search restarts if rail_ok falls, and READY stays low at codes 0 and 31.
-     - pump bench, VAUX 2.186 V at slow with the driver's load (project row pump_vaux). startup at slow below. The planted fault flying_caps_tenth_pump is caught by pump_vaux. The same patch aimed at function_tt (flying_caps_tenth) is a listed miss, because the pump still holds VAUX near 1.99 V and the search trims correctly.
+     - pump bench, VAUX 2.186 V at slow with the driver's load (project row pump_vaux). startup at slow below. The planted fault flying_caps_tenth_pump is caught by pump_vaux. The same patch aimed at function_tt (flying_caps_tenth) is caught too in the clean-clone CI run of 799894a, where READY had not risen at tt when the run ended at 36.5 us. In the runs of the first cut it was a listed miss, with VAUX near 1.99 V and a correct trim.
    * - DR3
      - serious
      - At ff, 105 C and 0.2 mA a 0.8 MHz crossover with a slow gate pole leaves 41 to 50 degrees.

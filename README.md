@@ -68,30 +68,49 @@ Figures are from ngspice 45 on the schematic netlists (no block is drawn yet), f
 
 Rows that are not met, or not built yet, are listed in signoff/pending with their best figure and reason. Supply rejection at 2 mA misses by up to 0.9 dB. The stretch rows, the model, the noise estimate, the logic bench, reset test and flow, and every layout are still open.
 
+## Trim
+
+The specification's five binary-weighted trim segments are the five binary-weighted levels of the divider's tap tree. The string has 32 equal unit segments between its top and bottom resistors, and a five-level tree of NMOS switches picks one of its 32 taps for FB. Bit 4 picks between taps 16 segments apart, bit 3 between taps 8 apart, and so on down to bit 0, so each bit moves the output by its binary weight (2 mV for bit 0, 32 mV for bit 4) while every weight is a count of the same unit resistor. Built so, the trim is monotonic at every code and its steps match as well as the unit segments do, which five separately sized resistors would not give. FB_SENSE, where the trim comparator reads, sits half a segment below the code-16 tap, so the search's last decision centres the trimmed output on 0.95 V.
+
+The search waits for RAIL_OK and VDD_OK and 32 settling clocks, then decides one bit in 20 clocks, strobing the comparator in the 19th. A bit whose clocks saw VDD_OK low is tried again; 16 low clocks in a row, or RAIL_OK falling, start the search again from code 16.
+
+## Layout
+
+ldo_pass, ldo_ea, ldo_gd and ldo_div are drawn by one gdstk script, layout/ldo_layout.py, one function a block, from the kit's PCells: the pass device as 220 fingers in 10 rows with a substrate tie under every row, the EA's and gate driver's pairs and mirrors interleaved with dummies at the row ends, the divider's unit segments in one row with a dummy at each end, and C_g and C_c as cap_cmim arrays. `make layout` writes the GDS to build/layout/, extracts each block with Magic (capacitance only) and joins the parallel fingers of the extraction (layout/merge.py), so that the whole-regulator benches simulate one pass device as the schematic does. Each block has its own configuration (signoff/ldo_pass.toml and so on) with DRC, LVS, extraction and one row on that block alone. tools/rules.py measures LU.b and the wide-line spacing rules on every drawn GDS and runs in the unit tests. The pictures in doc/ are made by `make pictures`.
+
+![ldo_pass](doc/layout_ldo_pass.png)
+![ldo_ea](doc/layout_ldo_ea.png)
+![ldo_gd](doc/layout_ldo_gd.png)
+![ldo_div](doc/layout_ldo_div.png)
+
 ## Required tool
 
 `signoff` is the project's sign-off. The project writes no check of its own for what it judges. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Also needed: ngspice 45 with its XSPICE code models and Icarus Verilog 13 with its ngspice shim (ivlng), the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, and GNU make.
+Also needed: ngspice 45 with its XSPICE code models and Icarus Verilog 13 with its ngspice shim (ivlng), the IHP SG13G2 kit under $PDK_ROOT, Magic and KLayout (with its Python module, at $PYTHON_EXE), Python 3 with numpy and gdstk, and GNU make.
 
 ## Commands
 
 The main job, the power-up and trim of the whole regulator at the typical corner, which prints its figures:
 
-    make logic && signoff sim signoff/ldo.toml startup --corner tt --samples 0
+    make logic layout && signoff sim signoff/ldo.toml startup --corner tt --samples 0
 
-The tests, which are everything CI runs (the build, `signoff run` on every configuration in signoff/, and the project's own tests):
+The tests, which are everything CI runs (the build and layout, `signoff run` on every configuration in signoff/, and the project's own tests):
 
     make check
+
+Runs kept outside CI: `make crossings` runs each block's shortest bench at the crossings of supply, temperature and passive corners (sweeps/crossings.toml), and `make dip` a supply dip during the trim search at the slow corner. Their last results are in doc/design_review.rst.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| ip/ | one subcircuit a file: ldo_pass, ldo_ea, ldo_gd, ldo_div (written by tools/gen_div.py), ldo_pump, ldo_bias, ldo_startup, ldo_vdet, ldo_cmp, then ldo_core and ldo_top |
+| ip/ | one subcircuit a file: ldo_pass, ldo_ea, ldo_gd, ldo_div (written by tools/gen_div.py), ldo_pump, ldo_bias, ldo_startup, ldo_vdet, ldo_cmp, ldo_ff, then ldo_core and ldo_top |
 | rtl/ | the trim search (ldo_trim.sv) and its d_cosim wrapper |
-| bench/ | ngspice decks: startup, startup_slowramp, steady, loadstep, comparator, bias, vdet, pump |
-| tools/ | gm/ID tables (gmid.py), the divider generator and the steady bench's tone analysis |
+| bench/ | ngspice decks: startup, trim, startup_slowramp (sharing startup_measure.inc), steady, loadstep, comparator, bias, vdet, pump, the block benches of the drawn cells (pass_gm, ea_gain, gd_gm, div_ratio) and the core's AC design aid (core_ac) |
+| layout/ | the layout script, the finger merge of the extraction and the picture renderer |
+| sweeps/ | configurations and decks run outside CI: crossings, the supply dip, the AC design aid |
+| tools/ | gm/ID tables (gmid.py), the divider generator, the steady bench's tone analysis and the layout rule script |
 | tests/ | unit tests, their inputs in cases/, and the planted faults in faults/ |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review, failure notes and wire-load estimates |
+| signoff/ | the locked limits, the configurations and the pending list |
+| doc/ | design review, failure notes, wire-load estimates and the layout pictures |

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit work by reviewers who had only the specification and the architecture notes. They worked concrete cases through it and reported eight faults, each with its failing case. The table keeps each fault, its severity, what the design does about it and the run or test that covers it. Figures are schematic simulations in ngspice 45 and name their bench and corner.
+The architecture was reviewed before any circuit work by reviewers who had only the specification and the architecture notes. They worked concrete cases through it and reported eight faults, each with its failing case. The table keeps each fault, its severity, what the design does about it and the run or test that covers it. Figures are ngspice 45 simulations and name their bench, corner and run.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The architecture was reviewed before any circuit work by reviewers who had only 
      - blocker
      - An .ac or .noise analysis at ngspice's transient operating point never runs the clock, so the pump does not switch, VAUX sits near VDD and the loop is held off.
      - Every figure of the whole regulator comes from a transient with the pump running. The steady bench takes a 1 us quiet window for the ripple, then supply tones and a series injection at VSENSE, read over one period of the 100 kHz grid (10 us). The 0.5 mA run carries the injection tones alone, on a 200 kHz grid read over 5 us.
-     - steady prints vaux_min_v and rail_ok_min_v over its window (tt, 2 mA: 2.253 V and 1.171 V). Recorded run below: 2 and 5 mV tones.
+     - steady prints vaux_min_v and rail_ok_min_v over its window (tt, 2 mA: 2.247 V and 1.168 V, clean-clone CI run of 91f1f20). Recorded run below: 2 and 5 mV tones.
    * - DR2
      - blocker at slow
      - The doubler's recharge NMOS with its body at VSS sees 1.14 V of source-body bias at ss, -40 C, VAUX falls under load, and rail_ok at VDD + 0.5 V still rises.
@@ -26,16 +26,16 @@ The architecture was reviewed before any circuit work by reviewers who had only 
      - serious
      - At ff, 105 C and 0.2 mA a 0.8 MHz crossover with a slow gate pole leaves 41 to 50 degrees.
      - Cc = 5.5 pF puts the crossover at 0.38 to 0.60 MHz. The gate driver draws 17.5 uA at tt from ldo_bias (27 uA at fast, where the bias currents rise by half). C_g = 10 pF gives C_VG of about 14 pF against 0.47 pF of pass C_gd, a ratio of 1/30 at low frequency. Above the crossover C_Miller and C_gs move with VG, and the first cut's tones measured C_gd/C_VG,hf = 1/17 (about 10.5 pF holding the gate).
-     - steady phase margin at 0.2, 0.5 and 2 mA: 62.5, 65.0 and 66.5 deg at tt, 63.2, 64.9 and 66.0 at slow, 60.2, 63.6 and 65.8 at fast.
+     - steady phase margin at 0.2, 0.5 and 2 mA: 61.9, 64.6 and 65.9 deg at tt, 63.4, 65.7 and 65.9 at slow, 59.4, 62.8 and 65.1 at fast (extracted core, clean-clone CI run of 91f1f20).
    * - DR4
      - serious
      - The planned pass sizes run at IC 1.1 to 4.8 at 2 mA, where Vdsat crowds the 0.19 V of dropout and gm/gds falls.
      - L = 0.5 um and W = 1100 um (220 fingers) put IC near 1 at 2 mA and 105 C, with Vdsat 0.16 V at tt_hot. The kit's models give gm/gds of only 11 to 16 there, not 20, so the first cut's supply rejection above the loop bandwidth was 19 to 20 dB. The supply feed-forward (C1 below) closes it.
-     - loadstep undershoot 75 mV at fast. steady psr at every corner, 0.2 and 2 mA.
+     - loadstep undershoot 74.7 mV at fast (CI run of 91f1f20). steady psr at every corner, 0.2 and 2 mA.
    * - DR5
      - serious
      - The locked rows imply 185 to 280 CPU minutes.
-     - One steady bench serves supply rejection, phase margin and ripple, and its 0.5 mA run carries the loop-gain tones alone. Core benches start from an operating point solved with VAUX held at 2.2 V. The startup and trim benches stop 1.5 us after READY and set xtrtol, because the XSPICE logic otherwise cuts trtol to 1. The nine mismatch runs use the trim bench, whose supply ramp is 1 us instead of 10 us; the slow-ramp bench reaches its knee in 1 us and runs only the slow segment.
+     - One steady bench serves supply rejection, phase margin and ripple, and its 0.5 mA run carries the loop-gain tones alone. Core benches start from an operating point solved with VAUX held at 2.2 V. The startup and trim benches stop 1.5 us after READY and set xtrtol, because the XSPICE logic otherwise cuts trtol to 1. The nine mismatch runs use the trim bench, whose supply ramp is 1 us instead of 10 us; the slow-ramp bench reaches its knee in 1 us and runs only the slow segment. The benches that run the pump use trapezoidal integration, which took 11 to 17% less CPU than gear for the same figures (doc/failures.md).
      - Recorded runs below, and the CPU table of the clean-clone CI run.
    * - DR6
      - serious
@@ -46,12 +46,12 @@ The architecture was reviewed before any circuit work by reviewers who had only 
      - minor
      - Minimum-length tap switches near threshold at 0.4 V put the tap pole at 6 to 16 MHz and cost phase.
      - Tap switches are lv NMOS of 2/0.5 um, the string is 54.9 kohm, and the comparator hangs on the fixed code-16 tap.
-     - steady phase margin at slow: 63.2 deg at 0.2 mA, 66.0 at 2 mA.
+     - steady phase margin at slow: 63.4 deg at 0.2 mA, 65.9 at 2 mA (CI run of 91f1f20).
    * - DR8
      - minor
      - A 475 ohm rppd load draws 1.84 mA at slow and 2.19 mA at fast.
      - The startup bench's 475 ohm is an ideal bench resistor standing for the VCO.
-     - startup prints iload_ma: 1.997 mA at tt, 1.998 at slow, 1.997 at fast (CI run of 521462b).
+     - startup prints iload_ma: 2.001 mA at tt, 2.003 at slow, 2.002 at fast (CI run of 91f1f20).
 
 Recorded runs
 -------------
@@ -62,6 +62,53 @@ Recorded runs
 - DR6, steady at tt and 2 mA, reltol 1e-4 and 1e-5 (same decks): ripple 0.0941 and 0.0943 mV p-p, 19.575 and 19.579 dB at 9.9 MHz, phase margin 66.52 degrees in both. The 1e-4 run took 7 min 35 s and the 1e-5 run 15 min 32 s on one core.
 - DR5, one whole ``bash .ci/run`` in a clean clone of main on 2026-12-24 (8 cores, ``signoff run`` with 12 jobs): 35 min 16 s of wall time and 217 CPU minutes, ending SIGNOFF OPEN. The spec check took 26 min. Of that, the nine steady runs took the most (8 to 12 min each, 13 min as a group), then the twelve startup runs (8 to 9 min each, 10 min as a group). The faults check took 9 min, most of it two startup reruns. An earlier run of the working tree with 6 jobs took 49 min. The run held to two cores was not made.
 - DR5, ``bash .ci/run`` in a clean clone of main at 521462b on 2026-12-24, after the supply detector and the slow-ramp bench were added (8 cores, 12 jobs): 42 min 14 s of wall time, ending SIGNOFF OPEN with exit code 0. The spec check took 32 min: the twelve startup runs 10 to 12 min each (12 min as a group), the nine steady runs 11 to 14 min each (14 min as a group), and the three startup_slowramp runs 13 to 14 min each, which started 18 min into the check and ended last. The faults check took 10 min. CPU minutes were not summed for this run.
+- DR5, ``bash .ci/run`` in a clean clone of main at 799894a on 2026-12-25, the first run with the four drawn blocks extracted (8 cores, 12 jobs): 34 min 51 s of wall time and 188.8 CPU minutes (user plus system, /usr/bin/time), ending SIGNOFF FAIL. Startup at fast stopped with the timestep too small (doc/failures.md), and the flying_caps_tenth fault was now caught, so its listed-miss row had to leave signoff/pending.
+- DR5, ``bash .ci/run`` in a clean clone of main at 91f1f20 on 2026-12-25, with trapezoidal integration in the benches that run the pump (8 cores, 12 jobs): 27 min 58 s of wall time and 151.4 CPU minutes (9028 s user, 55 s system), exit code 0. The regulator's configuration ends SIGNOFF OPEN (spec check 1097 s, faults 480 s), and ldo_pass, ldo_ea, ldo_gd and ldo_div each end SIGNOFF PASS. A run held to two cores was not made.
+
+CPU of that run by bench, read from /proc every 3 s while it ran. The sampling misses short processes and those outside the run folders (DRC, LVS, extraction and the unit tests), so the rows sum to 146.5 of the 151.4 minutes. Targets are those of the architecture's CPU table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 15 15
+
+   * - Runs
+     - Count
+     - CPU min
+     - Target
+   * - steady, 3 corners and 3 loads
+     - 9
+     - 44.7
+     - 50
+   * - trim, 3 corners and 3 mismatch samples
+     - 9
+     - 34.4
+     - 35
+   * - startup, 3 corners
+     - 3
+     - 15.8
+     - 18
+   * - startup_slowramp, 3 corners
+     - 3
+     - 13.5
+     - 10
+   * - loadstep 7.7, comparator 6.9, vdet 3.5, pump 1.6, bias 0.6
+     - 72
+     - 20.3
+     - 20
+   * - faults: flying_caps_tenth 7.9, comparator_inputs_swapped 7.1, flying_caps_tenth_pump 2.0 (pass_inner_ties_dropped not sampled)
+     - 5
+     - 17.0
+     - 12
+   * - block benches of the drawn cells, sampled
+     - 3
+     - 0.2
+     -
+   * - whole run, /usr/bin/time
+     -
+     - 151.4
+     - 155
+
+The slow-ramp runs and the faults stay over their targets. Both fault runs on the startup bench run to the bench's 36.5 us end, because READY never rises under either fault.
 
 Second review
 -------------
@@ -186,7 +233,9 @@ k = gds/gm + C_gd/C_VG,hf of the pass device, read from the first cut's tones, i
 
 What C_x and its resistor touch, from the same steady runs and the startup and loadstep benches (signoff sim, schematic, 2026-12-24): phase margin at 2, 0.5 and 0.2 mA 66.42, 65.15 and 62.44 degrees at tt, 66.41, 66.2 and 63.93 at slow, 65.71, 63.48 and 60.07 at fast; ripple 0.096 / 0.020 mV p-p at tt (2 / 0.2 mA); load step undershoot 62.0, 51.8 and 75.2 mV; in startup, largest Vgs 0.443, 0.515 and 0.382 V, least VAUX - VG after RAIL_OK 0.549, 0.653 and 0.405 V, quiescent current 139.9, 110.1 and 193.4 uA (tt, slow, fast). The AC aid's .noise at its DC point (no pump running), 10 kHz to 100 MHz at tt: 132.6 uVrms at 2 mA with ldo_ff against 133.3 without, and 135.7 against 136.4 at 0.2 mA, so the stage adds no noise that this estimate can see. psr_10mhz, the stretch row, stays open: 28.5 to 30.0 dB at 2 mA, because the stage's output pole near 25 MHz leaves its injection about 20 degrees late at 10 MHz.
 
-Before the trtol of the steady bench was raised from 14 to 28, both settings and reltol 2e-4 were run at fast, 0.2 and 2 mA: the figures agreed within 0.07 dB and the ripple within 0.3%, and the two runs took 964 s and 806 s of CPU. At tt and 0.2 mA, trtol 7 and 14 gave the same figures.
+With the four core blocks drawn and extracted (clean-clone CI run of 91f1f20), the least tone at 2 / 0.2 mA is 28.4 / 34.5 dB at tt, 28.0 / 30.3 at slow and 29.1 / 29.8 at fast, and the 10 MHz tone at 2 mA reads 30.5, 30.6 and 29.5 dB.
+
+Before the trtol of the steady bench was raised from 14 to 28, both settings and reltol 2e-4 were run at fast, 0.2 and 2 mA: the figures agreed within 0.07 dB and the ripple within 0.3%, and the two runs took 964 s and 806 s of CPU. At tt and 0.2 mA, trtol 7 and 14 gave the same figures. These comparisons were made with gear integration and were not repeated after the steady bench moved to trapezoidal integration.
 
 Recorded runs for this review
 -----------------------------

@@ -2,7 +2,7 @@
 
 This IP is a low-dropout regulator that supplies 0.95 V to the ring VCO of a 10 Gb/s CDR. It runs from 1.14 to 1.32 V over -40 to 105 C and carries 0.2 to 2 mA into 200 pF. The pass device is an lv NMOS source follower whose gate sits above the supply, driven by an hv gate driver on an auxiliary rail that a clocked charge pump raises to nearly twice VDD. A PMOS-input folded-cascode error amplifier closes the loop through an rppd divider, and a 5-bit successive-approximation search trims the divider tap once at power-up against the bench reference. Above the loop's bandwidth the pass device's drain carries the supply to the output, so a small inverting stage on VDD (ldo_ff) feeds an inverted copy of the supply into the pass gate and cancels most of that leak. The search starts only once the auxiliary rail is up and VDD is above 1.12 V, so a slow supply ramp is not trimmed at a low supply.
 
-Every block is a hand-written ngspice subcircuit on the kit's devices, and the trim logic is synthesisable SystemVerilog that runs inside the transistor simulation through d_cosim and Icarus.
+Every block is a hand-written ngspice subcircuit on the kit's devices, the pass device, both amplifiers and the divider are drawn and extracted, and the trim logic is synthesisable SystemVerilog that runs inside the transistor simulation through d_cosim and Icarus.
 
 ## Block diagram
 
@@ -42,31 +42,40 @@ Every block is a hand-written ngspice subcircuit on the kit's devices, and the t
 
 ## Results
 
-Figures are from ngspice 45 on the schematic netlists (no block is drawn yet), from the `signoff run signoff/ldo.toml` inside the clean-clone CI run of commit 521462b on 2026-12-24, which is recorded in doc/design_review.rst. The slow corner is ss, 1.14 V, -40 C and the fast corner ff, 1.32 V, 105 C, with the matching resistor and capacitor corners. Mismatch runs use the kit's mismatch models with signoff's fixed seeds.
+Figures are from ngspice 45, from the `signoff run` of each configuration in signoff/ inside the clean-clone CI run of commit 91f1f20 on 2026-12-25, which is recorded in doc/design_review.rst. ldo_pass, ldo_ea, ldo_gd and ldo_div are drawn, so every whole-regulator bench (startup, trim, startup_slowramp, steady, loadstep) runs their extracted netlists (capacitance only) with the other blocks as schematics. The block benches of comparator, bias, vdet and pump run schematics. The slow corner is ss, 1.14 V, -40 C and the fast corner ff, 1.32 V, 105 C, with the matching resistor and capacitor corners. Mismatch runs use the kit's mismatch models with signoff's fixed seeds.
 
 | Row | Limit | tt | slow | fast | Bench and load |
 |---|---|---|---|---|---|
-| function, output after trim | 0.94 to 0.96 V | 0.9487 | 0.9492 | 0.9485 | startup, 475 ohm |
-| trim_mismatch, 3 samples a corner | 0.94 to 0.96 V | 0.9484 to 0.9501 | 0.9481 to 0.9493 | 0.9482 to 0.9486 | startup |
-| error before trim (reported) | | -14.4 to 2.5 mV | -11.6 to 2.5 mV | -16.4 to 0.2 mV | startup, 3 samples |
-| startup_time after the ramp | at most 25 us | 13.1 | 13.9 | 12.2 | startup |
-| pass_vgs, largest | at most 1.2 V | 0.44 | 0.51 | 0.39 | startup |
-| quiescent, load excluded | at most 250 uA at tt | 109 | 82 | 151 | startup |
-| load current | 2.00 mA | 1.997 | 1.998 | 1.997 | startup |
-| comparator_offset, sigma at the output | at most 1.5 mV | 0.85 | | | comparator, 30 samples |
-| psr, least tone 0.1 to 99.9 MHz | at least 20 dB | 19.5 / 20.5 | 20.2 / 21.1 | 19.1 / 20.4 | steady, 2 / 0.2 mA |
-| psr_10mhz (stretch) | at least 30 dB | 19.6 / 25.8 | 20.3 / 25.9 | 19.3 / 26.2 | steady, 2 / 0.2 mA |
-| phase_margin | at least 50 deg | 66.5 / 65.0 / 62.5 | 66.0 / 64.9 / 63.2 | 65.8 / 63.6 / 60.2 | steady, 2 / 0.5 / 0.2 mA |
-| ripple | at most 1 mV p-p | 0.094 / 0.019 | 0.086 / 0.023 | 0.119 / 0.029 | steady, 2 / 0.2 mA |
-| load_step undershoot | at most 100 mV | 62 | 52 | 76 | loadstep, 0.5 to 2 mA |
-| bias_startup | at most 10 us | 7.9 | 8.2 | 7.3 | bias |
+| function, output after trim | 0.94 to 0.96 V | 0.9507 | 0.9513 | 0.9507 | startup, 475 ohm |
+| trim_mismatch, 3 samples a corner | 0.94 to 0.96 V | 0.9497 to 0.9516 | 0.9499 to 0.9504 | 0.9498 to 0.9501 | trim |
+| pretrim_error (reported) | | -8.4 to 0.5 mV | -8.2 to 0.4 mV | -10.4 to -1.9 mV | trim, 3 samples |
+| startup_time after the ramp | at most 25 us | 13.0 | 13.9 | 12.0 | startup |
+| pass_vgs, largest | at most 1.2 V | 0.44 | 0.51 | 0.38 | startup |
+| quiescent, load excluded | at most 250 uA at tt | 139.6 | 109.9 | 193.6 | startup |
+| load current | 2.00 mA | 2.001 | 2.003 | 2.002 | startup |
+| comparator_offset, sigma at the output | at most 1.5 mV | 1.03 | | | comparator, 30 samples |
+| psr, least tone 0.1 to 99.9 MHz | at least 20 dB | 28.4 / 34.5 | 28.0 / 30.3 | 29.1 / 29.8 | steady, 2 / 0.2 mA |
+| psr_10mhz (stretch) | at least 30 dB | 30.5 / 36.7 | 30.6 / 35.5 | 29.5 / 36.8 | steady, 2 / 0.2 mA |
+| phase_margin | at least 50 deg | 65.9 / 64.6 / 61.9 | 65.9 / 65.7 / 63.4 | 65.1 / 62.8 / 59.4 | steady, 2 / 0.5 / 0.2 mA |
+| ripple | at most 1 mV p-p | 0.094 / 0.037 | 0.108 / 0.060 | 0.148 / 0.075 | steady, 2 / 0.2 mA |
+| load_step undershoot | at most 100 mV | 61.6 | 51.4 | 74.7 | loadstep, 0.5 to 2 mA |
+| bias_startup | at most 10 us | 7.9 | 8.3 | 7.4 | bias, with its real loads |
 | VAUX with the driver's load (project row) | at least 2.05 V | 2.261 | 2.186 | 2.439 | pump |
-| supply_detect, rising trip (project row) | 1.10 to 1.14 V | 1.1203 | 1.1206 | 1.1202 | vdet |
-| supply_detect_mismatch, 30 samples (project row) | 1.10 to 1.14 V | 1.1105 to 1.1314 | | | vdet |
-| slow_ramp_search_supply, VDD when the search starts (project row) | at least 1.10 V | 1.148 | 1.140 | 1.163 | startup_slowramp |
-| slow_ramp_function, output after trim (project row) | 0.94 to 0.96 V | 0.9487 | 0.9492 | 0.9485 | startup_slowramp, READY high at all three |
+| supply_detect, rising trip (project row) | 1.10 to 1.14 V | 1.1192 | 1.1194 | 1.1191 | vdet |
+| supply_detect_mismatch, 30 samples (project row) | 1.10 to 1.14 V | 1.1149 to 1.1241 | | | vdet |
+| slow_ramp_search_supply, VDD when the search starts (project row) | at least 1.10 V | 1.145 | 1.139 | 1.154 | startup_slowramp |
+| slow_ramp_function, output after trim (project row) | 0.94 to 0.96 V | 0.9507 | 0.9512 | 0.9491 | startup_slowramp, READY high at all three |
 
-Rows that are not met, or not built yet, are listed in signoff/pending with their best figure and reason. Supply rejection at 2 mA misses by up to 0.9 dB. The stretch rows, the model, the noise estimate, the logic bench, reset test and flow, and every layout are still open.
+The drawn blocks each have a configuration of their own, with zero DRC errors, an LVS match and one row on the extracted block alone:
+
+| Row (block) | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| pass_gain, gm/gds at 2 mA and 0.19 V (ldo_pass) | at least 10 | 13.5 | 16.0 | 11.0 | pass_gm |
+| ea_gain at 10 Hz (ldo_ea) | at least 45 dB | 50.2 | 52.0 | 48.1 | ea_gain (unity gain at 1.53, 1.84 and 1.28 MHz) |
+| gd_gm at 1 kHz (ldo_gd) | at least 60 uS | 88.0 | 101.9 | 74.8 | gd_gm |
+| div_ratio at code 16 (ldo_div) | 0.4200 to 0.4221 | 0.42100 | 0.42095 | 0.42127 | div_ratio |
+
+The comparator sigma was also read from `signoff sim signoff/ldo.toml comparator --corner tt` on the same commit, because `signoff run` prints only the rows that fail. Rows that are not met, or not built yet, are listed in signoff/pending with their best figure and reason. Every locked row of the regulator that is built is met at every corner. The supply-rejection stretch row misses at fast and 2 mA by 0.5 dB. The model, the noise estimate, the logic bench, reset test and flow, the supply rejection below 100 kHz and the datasheet are still open.
 
 ## Trim
 

@@ -42,7 +42,7 @@ Every block is a hand-written ngspice subcircuit on the kit's devices, the pass 
 
 ## Results
 
-Figures are from ngspice 45, from the `signoff run` of each configuration in signoff/ inside the clean-clone CI run of commit 91f1f20 on 2026-12-25, which is recorded in doc/design_review.rst. ldo_pass, ldo_ea, ldo_gd and ldo_div are drawn, so every whole-regulator bench (startup, trim, startup_slowramp, steady, loadstep) runs their extracted netlists (capacitance only) with the other blocks as schematics. The block benches of comparator, bias, vdet and pump run schematics. The slow corner is ss, 1.14 V, -40 C and the fast corner ff, 1.32 V, 105 C, with the matching resistor and capacitor corners. Mismatch runs use the kit's mismatch models with signoff's fixed seeds.
+Figures are from ngspice 45, read from the run folders that `signoff run` left for each configuration in signoff/ in the clean-clone CI run of commit 91f1f20 on 2026-12-25, which is recorded in doc/design_review.rst. ldo_pass, ldo_ea, ldo_gd and ldo_div are drawn, so every whole-regulator bench (startup, trim, startup_slowramp, steady, loadstep) runs their extracted netlists (capacitance only) with the other blocks as schematics. The block benches of comparator, bias, vdet and pump run schematics. The slow corner is ss, 1.14 V, -40 C and the fast corner ff, 1.32 V, 105 C, with the matching resistor and capacitor corners. Mismatch runs use the kit's mismatch models with signoff's fixed seeds.
 
 | Row | Limit | tt | slow | fast | Bench and load |
 |---|---|---|---|---|---|

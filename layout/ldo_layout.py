@@ -307,6 +307,28 @@ class Array:
         self.top.box("Metal3", spine - 0.25, middle - 0.15, spine + 0.25, middle + 0.15)
         self.tracks.setdefault(net, []).append((middle, True))
 
+    def stack(self, rows, below, above, gaps):
+        """Rows from y = 0 up, each with its tie; returns the top edge and the wells as (net, y0, y1, right).
+
+        below and above are the well's reach past a PMOS row's channel and tie, and gaps
+        the space over a row's tie, for PMOS and NMOS rows.
+        """
+        y = 0.0
+        wells = []
+        for spec, tie_net in rows:
+            spec, active_y, height, tie_y, right = self.row(spec, y)
+            self.tie(spec, tie_y, right, tie_net)
+            if spec.pmos:
+                wells.append((spec.well, active_y - below, tie_y + above, right))
+            y = tie_y + 0.4 + (gaps[0] if spec.pmos else gaps[1])
+        return y, wells
+
+    def wells(self, wells, x0, x1):
+        """One NWell box a net, over every row of that net."""
+        for net in dict.fromkeys(one[0] for one in wells):
+            found = [one for one in wells if one[0] == net]
+            self.top.box("NWell", x0, min(one[1] for one in found), x1, max(one[2] for one in found))
+
     def spine_lines(self, width=0.4):
         for net, found in self.tracks.items():
             x = self.spines[net]
@@ -339,18 +361,8 @@ def ldo_ea(kit):
         (Row("pmos", [dummy(2, 2), mp1, mp2, dummy(2, 2), unit("np", "np", "VDD", 0.5, 8)], "VDD", well="VDD"), "VDD"),
         (Row("pmos", [dummy(2, 2), mt, mpb, mpn, mpk, mpn, mpb, mt, dummy(2, 2)], "VDD", well="VDD"), "VDD"),
     ]
-    y = 0.0
-    wells = []
-    for spec, tie_net in rows:
-        spec, active_y, height, tie_y, right = array.row(spec, y)
-        array.tie(spec, tie_y, right, tie_net)
-        if spec.pmos:
-            wells.append((spec.well, active_y - 0.6, tie_y + 0.71, right))
-        y = tie_y + 0.4 + (1.6 if spec.pmos else 0.6)
-    width = max(one[3] for one in wells) + 0.3
-    for net in dict.fromkeys(one[0] for one in wells):
-        found = [one for one in wells if one[0] == net]
-        top.box("NWell", -0.6, min(one[1] for one in found), width, max(one[2] for one in found))
+    _, wells = array.stack(rows, 0.6, 0.71, (1.6, 0.6))
+    array.wells(wells, -0.6, max(one[3] for one in wells) + 0.3)
     array.spine_lines()
     for net in ("VDD", "VSS", "INP", "INN", "OUT", "IB"):
         ys = [y for y, _ in array.tracks[net]]
@@ -377,19 +389,10 @@ def ldo_gd(kit):
         (Row("pmosHV", [dummy(5, 2), unit("gb", "gb", "VAUX", 5, 2), unit("tail", "gb", "VAUX", 6, 2), dummy(5, 2)],
              "VAUX", well="VAUX"), "VAUX"),
     ]
-    y = 0.0
-    wells = []
-    for spec, tie_net in rows:
-        spec, active_y, height, tie_y, right = array.row(spec, y)
-        array.tie(spec, tie_y, right, tie_net)
-        # thick-oxide well ties need 0.62 um of well around them
-        if spec.pmos:
-            wells.append((spec.well, active_y - 0.8, tie_y + 1.1, right))
-        y = tie_y + 0.4 + (1.8 if spec.pmos else 0.8)
+    # thick-oxide well ties need 0.62 um of well around them
+    y, wells = array.stack(rows, 0.8, 1.1, (1.8, 0.8))
     width = array.right + 0.4
-    for net in dict.fromkeys(one[0] for one in wells):
-        found = [one for one in wells if one[0] == net]
-        top.box("NWell", -1.0, min(one[1] for one in found), width, max(one[2] for one in found))
+    array.wells(wells, -1.0, width)
     top.box("ThickGateOx", -1.0, -0.3, width + 0.4, y)
 
     # ZERO RESISTOR

@@ -16,12 +16,12 @@ The architecture was reviewed before any circuit work by reviewers who had only 
      - blocker
      - An .ac or .noise analysis at ngspice's transient operating point never runs the clock, so the pump does not switch, VAUX sits near VDD and the loop is held off.
      - Every figure of the whole regulator comes from a transient with the pump running. The steady bench takes a 1 us quiet window for the ripple, then supply tones and a series injection at VSENSE, read over one period of the 100 kHz grid (10 us). The 0.5 mA run carries the injection tones alone, on a 200 kHz grid read over 5 us.
-     - steady prints vaux_min_v and rail_ok_min_v over its window (tt, 2 mA: 2.247 V and 1.168 V, clean-clone CI run of 91f1f20). Recorded run below: 2 and 5 mV tones.
+     - steady prints vaux_min_v and rail_ok_min_v over its window (tt, 2 mA: 2.247 V and 1.168 V, extracted core, clean-clone CI run of 91f1f20). Recorded run below: 2 and 5 mV tones.
    * - DR2
      - blocker at slow
      - The doubler's recharge NMOS with its body at VSS sees 1.14 V of source-body bias at ss, -40 C, VAUX falls under load, and rail_ok at VDD + 0.5 V still rises.
      - Both recharge NMOS sit in one isolated p-well (isolbox) tied to VDD. rail_ok trips at VAUX - VDD of 0.80 V at tt (0.91 V slow, 0.67 V fast) with about 0.13 V of hysteresis. The search restarts if rail_ok falls, and READY stays low at codes 0 and 31.
-     - pump bench, VAUX 2.186 V at slow with the driver's load (project row pump_vaux). startup at slow below. The planted fault flying_caps_tenth_pump is caught by pump_vaux. The same patch aimed at function_tt (flying_caps_tenth) is caught too in the clean-clone CI run of 799894a, where READY had not risen at tt when the run ended at 36.5 us. In the runs of the first cut it was a listed miss, with VAUX near 1.99 V and a correct trim.
+     - pump bench, VAUX 2.186 V at slow with the driver's load (project row pump_vaux, schematic, CI run of 91f1f20). startup at slow below. The planted fault flying_caps_tenth_pump is caught by pump_vaux. The same patch aimed at function_tt (flying_caps_tenth) is caught too in the clean-clone CI run of 799894a, where READY had not risen at tt when the run ended at 36.5 us. In the runs of the first cut it was a listed miss, with VAUX near 1.99 V and a correct trim.
    * - DR3
      - serious
      - At ff, 105 C and 0.2 mA a 0.8 MHz crossover with a slow gate pole leaves 41 to 50 degrees.
@@ -31,7 +31,7 @@ The architecture was reviewed before any circuit work by reviewers who had only 
      - serious
      - The planned pass sizes run at IC 1.1 to 4.8 at 2 mA, where Vdsat crowds the 0.19 V of dropout and gm/gds falls.
      - L = 0.5 um and W = 1100 um (220 fingers) put IC near 1 at 2 mA and 105 C, with Vdsat 0.16 V at tt_hot. The kit's models give gm/gds of only 11 to 16 there, not 20, so the first cut's supply rejection above the loop bandwidth was 19 to 20 dB. The supply feed-forward (C1 below) closes it.
-     - loadstep undershoot 74.7 mV at fast (CI run of 91f1f20). steady psr at every corner, 0.2 and 2 mA.
+     - loadstep undershoot 74.7 mV at fast (extracted core, CI run of 91f1f20). steady psr at every corner, 0.2 and 2 mA.
    * - DR5
      - serious
      - The locked rows imply 185 to 280 CPU minutes.
@@ -46,12 +46,12 @@ The architecture was reviewed before any circuit work by reviewers who had only 
      - minor
      - Minimum-length tap switches near threshold at 0.4 V put the tap pole at 6 to 16 MHz and cost phase.
      - Tap switches are lv NMOS of 2/0.5 um, the string is 54.9 kohm, and the comparator hangs on the fixed code-16 tap.
-     - steady phase margin at slow: 63.4 deg at 0.2 mA, 65.9 at 2 mA (CI run of 91f1f20).
+     - steady phase margin at slow: 63.4 deg at 0.2 mA, 65.9 at 2 mA (extracted core, CI run of 91f1f20).
    * - DR8
      - minor
      - A 475 ohm rppd load draws 1.84 mA at slow and 2.19 mA at fast.
      - The startup bench's 475 ohm is an ideal bench resistor standing for the VCO.
-     - startup prints iload_ma: 2.001 mA at tt, 2.003 at slow, 2.002 at fast (CI run of 91f1f20).
+     - startup prints iload_ma: 2.001 mA at tt, 2.003 at slow, 2.002 at fast (extracted core, CI run of 91f1f20).
 
 Recorded runs
 -------------
@@ -108,7 +108,7 @@ CPU of that run by bench, read from /proc every 3 s while it ran. The sampling m
      - 151.4
      - 155
 
-The slow-ramp runs and the faults stay over their targets. Both fault runs on the startup bench run to the bench's 36.5 us end, because READY never rises under either fault.
+The slow-ramp runs and the faults stay over their targets. The whole-regulator benches ran the extracted core. Both fault runs on the startup bench run to the bench's 36.5 us end, because READY never rises under either fault.
 
 Second review
 -------------

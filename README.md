@@ -66,7 +66,7 @@ Figures are from ngspice 45, read from the run folders that `signoff run` left f
 | slow_ramp_search_supply, VDD when the search starts (project row) | at least 1.10 V | 1.145 | 1.139 | 1.154 | startup_slowramp |
 | slow_ramp_function, output after trim (project row) | 0.94 to 0.96 V | 0.9507 | 0.9512 | 0.9491 | startup_slowramp, READY high at all three |
 
-The drawn blocks each have a configuration of their own, with zero DRC errors, an LVS match and one row on the extracted block alone:
+The drawn blocks each have a configuration of their own, with zero DRC errors, an LVS match and one row on the extracted block alone (same CI run):
 
 | Row (block) | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -116,7 +116,7 @@ Runs kept outside CI: `make crossings` runs each block's shortest bench at the c
 |---|---|
 | ip/ | one subcircuit a file: ldo_pass, ldo_ea, ldo_gd, ldo_div (written by tools/gen_div.py), ldo_pump, ldo_bias, ldo_startup, ldo_vdet, ldo_cmp, ldo_ff, then ldo_core and ldo_top |
 | rtl/ | the trim search (ldo_trim.sv) and its d_cosim wrapper |
-| bench/ | ngspice decks: startup, trim, startup_slowramp (sharing startup_measure.inc), steady, loadstep, comparator, bias, vdet, pump, the block benches of the drawn cells (pass_gm, ea_gain, gd_gm, div_ratio) and the core's AC design aid (core_ac) |
+| bench/ | ngspice decks: startup, trim, startup_slowramp (sharing power_up.inc and startup_measure.inc), steady, loadstep, comparator, bias, vdet, pump, the block benches of the drawn cells (pass_gm, ea_gain, gd_gm, div_ratio) and the core's AC design aid (core_ac) |
 | layout/ | the layout script, the finger merge of the extraction and the picture renderer |
 | sweeps/ | configurations and decks run outside CI: crossings, the supply dip, the AC design aid |
 | tools/ | gm/ID tables (gmid.py), the divider generator, the steady bench's tone analysis and the layout rule script |

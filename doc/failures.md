@@ -120,7 +120,7 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 ## Startup at fast: timestep too small after the core was extracted
 - Seen: in the clean-clone CI run of 799894a (2026-12-25), the first run with the four drawn blocks extracted, startup at fast stopped at 21.9 us with ngspice's timestep too small, again named at the inner junction of the pump's isolbox. The stop fell on a clock edge one clock before READY. The junction was 1.12 V in reverse and carried -1.6 pA, and the flying capacitors, output wells and plates saved over the last 50 ns showed nothing unusual.
 - Cause: not found. The junction is far from both forward bias and breakdown there, and ngspice names the last element that failed its convergence test, so the step that failed may lie elsewhere.
-- Fix: the startup, trim, slow-ramp, steady and loadstep benches use trapezoidal integration, ngspice's default, instead of gear. The same deck then ran to its end (it also did with gear and a 2 ns step). On one deck each at tt, trapezoidal against gear gave 0.950221 against 0.950218 V and 137.06 against 137.32 uA on the trim bench, 61.60 against 61.64 mV of undershoot on loadstep, and 28.38 against 28.40 dB of least supply rejection, 0.0940 against 0.0926 mV p-p of ripple and the same 65.85 degrees of phase margin on steady at 2 mA. The runs took 16%, 11% and 17% less CPU.
+- Fix: the startup, trim, slow-ramp, steady and loadstep benches use trapezoidal integration, ngspice's default, instead of gear. The same deck then ran to its end (it also did with gear and a 2 ns step). On one deck each at tt, run by ngspice from that CI run's folders (extracted core, 2026-12-25), trapezoidal against gear gave 0.950221 against 0.950218 V and 137.06 against 137.32 uA on the trim bench, 61.60 against 61.64 mV of undershoot on loadstep, and 28.38 against 28.40 dB of least supply rejection, 0.0940 against 0.0926 mV p-p of ripple and the same 65.85 degrees of phase margin on steady at 2 mA. The runs took 16%, 11% and 17% less CPU.
 
 ## Comparator disable kicks VOUT at READY (open)
 - Seen: when CMP_EN falls at READY, VOUT rises by about 3 mV for about 1 us (startup and trim benches).

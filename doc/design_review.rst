@@ -64,8 +64,9 @@ Recorded runs
 - DR5, ``bash .ci/run`` in a clean clone of main at 521462b on 2026-12-24, after the supply detector and the slow-ramp bench were added (8 cores, 12 jobs): 42 min 14 s of wall time, ending SIGNOFF OPEN with exit code 0. The spec check took 32 min: the twelve startup runs 10 to 12 min each (12 min as a group), the nine steady runs 11 to 14 min each (14 min as a group), and the three startup_slowramp runs 13 to 14 min each, which started 18 min into the check and ended last. The faults check took 10 min. CPU minutes were not summed for this run.
 - DR5, ``bash .ci/run`` in a clean clone of main at 799894a on 2026-12-25, the first run with the four drawn blocks extracted (8 cores, 12 jobs): 34 min 51 s of wall time and 188.8 CPU minutes (user plus system, /usr/bin/time), ending SIGNOFF FAIL. Startup at fast stopped with the timestep too small (doc/failures.md), and the flying_caps_tenth fault was now caught, so its listed-miss row had to leave signoff/pending.
 - DR5, ``bash .ci/run`` in a clean clone of main at 91f1f20 on 2026-12-25, with trapezoidal integration in the benches that run the pump (8 cores, 12 jobs): 27 min 58 s of wall time and 151.4 CPU minutes (9028 s user, 55 s system), exit code 0. The regulator's configuration ends SIGNOFF OPEN (spec check 1097 s, faults 480 s), and ldo_pass, ldo_ea, ldo_gd and ldo_div each end SIGNOFF PASS. A run held to two cores was not made.
+- DR5, ``bash .ci/run`` in a clean clone of main at f947393 on 2026-12-25 with an empty HOME, after the power-up benches were given a shared include and the layout script a shared row method: 27 min 31 s of wall time and 145.4 CPU minutes (8675 s user, 50 s system), exit code 0, with the same verdicts. Every figure in the run folders equals that of the 91f1f20 run. Sampled the same way, steady took 44.1 CPU minutes, trim 29.7 and startup 14.1.
 
-CPU of that run by bench, read from /proc every 3 s while it ran. The sampling misses short processes and those outside the run folders (DRC, LVS, extraction and the unit tests), so the rows sum to 146.5 of the 151.4 minutes. Targets are those of the architecture's CPU table.
+CPU of the 91f1f20 run by bench, read from /proc every 3 s while it ran. The sampling misses short processes and those outside the run folders (DRC, LVS, extraction and the unit tests), so the rows sum to 146.5 of the 151.4 minutes. Targets are those of the architecture's CPU table.
 
 .. list-table::
    :header-rows: 1

@@ -27,12 +27,14 @@ module ldo_trim_tb;
     logic       cmp_en;
     logic       cmp_strobe;
 
-    integer target = 16;
+    integer target = 16;                       // comparator trips above this code, -1 to 32
+    logic   chatter = 1'b0;                    // answers near the trip taken from the pattern
+    logic [15:0] pattern = 16'h0000;
     integer failures = 0;
     integer checks = 0;
-    integer strobes = 0;
+    integer strobes = 0;                       // since the last power-on reset
     realtime vdd_rise = -1.0e9;                // last rising edge of vdd_ok
-    logic [15:0] lfsr = 16'hACE1;              // chatter pattern, fixed
+    logic [15:0] lfsr = 16'hACE1;              // vdd_ok chatter, fixed
 
     // reference state
     logic   ref_meta = 1'b0;
@@ -48,6 +50,7 @@ module ldo_trim_tb;
     logic   ref_cmp = 1'b0;                    // what the comparator latches at the strobe
     logic   ref_ready = 1'b0;
     logic [4:0] ref_code = 5'd16;
+    integer ref_strobes = 0;
     integer ref_repeats = 0;
     integer ref_restarts = 0;
     logic   checking = 1'b0;
@@ -72,16 +75,40 @@ module ldo_trim_tb;
     // A supply dip pulls VOUT down: while vdd_ok is low, and for RECOVER after it
     // returns, the comparator reads the output as below target, so the bit under
     // test would be kept wrongly. A clean search ends at the target code.
+    // With chatter set, the two codes either side of the trip are answered from
+    // the pattern, by strobe number, and the output toggles before it settles.
     always @(posedge vdd_ok) vdd_rise = $realtime;
 
-    function automatic logic sagging(input integer unused);
-        sagging = vdd_ok !== 1'b1 || $realtime - vdd_rise < RECOVER;
+    function automatic logic sagging();
+        return vdd_ok !== 1'b1 || $realtime - vdd_rise < RECOVER;
+    endfunction
+
+    function automatic logic near_trip(input integer code);
+        return chatter && (code == target || code == target + 1);
+    endfunction
+
+    function automatic logic answer(input integer code, input integer strobe);
+        if (sagging())
+            return 1'b0;
+        if (near_trip(code))
+            return pattern[strobe % 16];
+        return code > target;
     endfunction
 
     always @(posedge cmp_strobe) begin
+        logic level;
+        integer toggle;
         strobes = strobes + 1;
+        level = answer(trim, strobes);
         cmp = 1'bx;
-        #5 cmp = !sagging(0) && trim > target;
+        if (near_trip(trim)) begin
+            for (toggle = 0; toggle <= strobes % 4; toggle = toggle + 1) begin
+                #10 cmp = !level;
+                #5 cmp = level;
+            end
+        end else begin
+            #5 cmp = level;
+        end
     end
 
     always @(negedge cmp_en) begin
@@ -133,7 +160,7 @@ module ldo_trim_tb;
     // The model advances on the clock from the synchronised rail_ok and vdd_ok
     // and is compared with the outputs 1 ns after every rising edge. The wait
     // counts only clocks with both up. A bit whose 20 clocks saw vdd_ok low is
-    // tried again; rail_ok low, or vdd_ok low for 16 clocks in a row, starts the
+    // tried again. rail_ok low, or vdd_ok low for 16 clocks in a row, starts the
     // wait again from code 16. Nothing changes once the search has ended.
     always @(posedge clk) begin
         logic seen_rail;
@@ -189,8 +216,10 @@ module ldo_trim_tb;
                     ref_k = ref_k + 1;
                     if (!seen_vdd)
                         ref_dipped = 1'b1;
-                    if (ref_k == STROBE_CLOCK)
-                        ref_cmp = !sagging(0) && ref_code > target;
+                    if (ref_k == STROBE_CLOCK) begin
+                        ref_strobes = ref_strobes + 1;
+                        ref_cmp = answer(ref_code, ref_strobes);
+                    end
                 end
             end
         end
@@ -242,6 +271,18 @@ module ldo_trim_tb;
         end
     endtask
 
+    // the same for clock `k` of the settling wait, counted from 0
+    task automatic wait_settle_clock(input integer k);
+        begin
+            @(posedge clk);
+            #2;
+            while (!(ref_phase == M_SETTLE && ref_settle == k)) begin
+                @(posedge clk);
+                #2;
+            end
+        end
+    endtask
+
     task automatic wait_search_end;
         integer guard;
         begin
@@ -261,7 +302,10 @@ module ldo_trim_tb;
             @(negedge clk);
             #20 por_n = 1'b0;
             #1 target = code;
+            chatter = 1'b0;
             reset_model();
+            strobes = 0;
+            ref_strobes = 0;
             ref_repeats = 0;
             ref_restarts = 0;
             check_outputs("por");
@@ -274,19 +318,31 @@ module ldo_trim_tb;
         end
     endtask
 
+    // The result must be the model's. A clean comparator also fixes the code,
+    // the target clamped to 0 to 31, and a chattering one leaves it within a code.
     task automatic check_result(input string name);
-        logic want_ready;
+        integer want;
+        integer got;
+        logic   ok;
+        string  word;
         begin
-            want_ready = target != 0 && target != 31;
+            want = target < 0 ? 0 : target > 31 ? 31 : target;
+            got = trim;
+            ok = ref_phase == M_DONE && trim === ref_code && ready === ref_ready
+                 && cmp_en === 1'b0;
+            if (ok && chatter)
+                ok = got - want <= 1 && want - got <= 1;
+            else if (ok)
+                ok = got == want && ready === (want != 0 && want != 31);
             checks = checks + 1;
-            if (trim !== target[4:0] || ready !== want_ready || cmp_en !== 1'b0) begin
+            word = "ok";
+            if (!ok) begin
                 failures = failures + 1;
-                $display("RESULT FAIL %s target=%0d trim=%0d ready=%b repeats=%0d restarts=%0d",
-                         name, target, trim, ready, ref_repeats, ref_restarts);
-            end else begin
-                $display("RESULT ok %s target=%0d trim=%0d ready=%b repeats=%0d restarts=%0d",
-                         name, target, trim, ready, ref_repeats, ref_restarts);
+                word = "FAIL";
             end
+            $display("RESULT %s %s target=%0d trim=%0d ready=%b model=%0d/%b repeats=%0d restarts=%0d",
+                     word, name, target, trim, ready, ref_code, ref_ready,
+                     ref_repeats, ref_restarts);
         end
     endtask
 
@@ -303,18 +359,46 @@ module ldo_trim_tb;
         end
     endtask
 
+    // CASES
     task automatic run_search(input integer code);
-        integer strobes_before;
         begin
             power_on_reset(code);
-            strobes_before = strobes;
             set_rail(1'b1);
             wait_clocks(RUN_CLOCKS);
-            if (strobes - strobes_before != 5) begin
+            checks = checks + 1;
+            if (strobes != 5) begin
                 failures = failures + 1;
-                $display("STROBE COUNT FAIL target=%0d strobes=%0d", code, strobes - strobes_before);
+                $display("STROBE COUNT FAIL target=%0d strobes=%0d", code, strobes);
             end
             check_result("search");
+        end
+    endtask
+
+    task automatic chatter_search(input integer code, input logic [15:0] answers);
+        begin
+            power_on_reset(code);
+            chatter = 1'b1;
+            pattern = answers;
+            set_rail(1'b1);
+            wait_search_end();
+            check_result($sformatf("chatter %h", answers));
+        end
+    endtask
+
+    // rail_ok low on one rising edge in the settling of bit `b`
+    task automatic rail_pulse_in_bit(input integer code, input integer b);
+        string name;
+        begin
+            name = $sformatf("rail pulse bit %0d", b);
+            power_on_reset(code);
+            set_rail(1'b1);
+            wait_bit_clock(b, BIT_CLOCKS / 2 - 1);
+            set_rail(1'b0);
+            set_rail(1'b1);
+            wait_clocks(2);
+            #2 check_restarted(name, 1'b1);
+            wait_search_end();
+            check_result(name);
         end
     endtask
 
@@ -337,9 +421,25 @@ module ldo_trim_tb;
         end
     endtask
 
+    // One dip of vdd_ok in the settling wait. The synchroniser delays it by two
+    // clocks, so a dip after wait clock 29 reaches the count in its last clock.
+    task automatic dip_in_wait(input string where, input integer code, input integer k,
+                               input integer clocks);
+        string name;
+        begin
+            name = $sformatf("dip %0d %s", clocks, where);
+            power_on_reset(code);
+            set_rail(1'b1);
+            wait_settle_clock(k);
+            supply_dip(clocks);
+            wait_search_end();
+            check_result(name);
+        end
+    endtask
+
     // vdd_ok chattering near its trip: lows of 1 to 3 clocks between highs of
     // 1 to 24 clocks, from a fixed pattern, for about `clocks` clocks
-    task automatic chatter(input integer clocks);
+    task automatic supply_chatter(input integer clocks);
         integer spent;
         integer run;
         begin
@@ -363,6 +463,7 @@ module ldo_trim_tb;
         integer b;
         integer n;
         integer t;
+        integer length;
 
         // asynchronous reset before the first clock edge
         #0 por_n = 1'b0;
@@ -377,25 +478,23 @@ module ldo_trim_tb;
         #10 por_n = 1'b1;
         wait_clocks(3);
 
-        // every target code
-        for (code = 0; code < 32; code = code + 1)
+        // every target code, and a trip below code 0 and above code 31
+        for (code = -1; code <= 32; code = code + 1)
             run_search(code);
 
-        // rail_ok drop in the middle of bit 3
+        // RAIL_OK
+        // drop in the middle of bit 3
         power_on_reset(21);
         set_rail(1'b1);
         wait_clocks(2 + SETTLE_CLOCKS + 25);
         set_rail(1'b0);
         wait_clocks(4);
-        if (trim !== 5'd16 || cmp_en !== 1'b0) begin
-            failures = failures + 1;
-            $display("RESTART FAIL trim=%0d cmp_en=%b", trim, cmp_en);
-        end
+        #2 check_restarted("drop in search", 1'b1);
         set_rail(1'b1);
         wait_clocks(RUN_CLOCKS);
         check_result("drop in search");
 
-        // rail_ok drop during the settling count
+        // drop during the settling count
         power_on_reset(9);
         set_rail(1'b1);
         wait_clocks(20);
@@ -405,7 +504,7 @@ module ldo_trim_tb;
         wait_clocks(RUN_CLOCKS);
         check_result("drop in settling");
 
-        // rail_ok drop just before the last decision
+        // drop just before the last decision
         power_on_reset(26);
         set_rail(1'b1);
         wait_clocks(2 + SETTLE_CLOCKS + SEARCH_CLOCKS - 3);
@@ -415,7 +514,7 @@ module ldo_trim_tb;
         wait_clocks(RUN_CLOCKS);
         check_result("drop at last bit");
 
-        // rail_ok drop after the end is ignored
+        // drop after the end is ignored
         power_on_reset(12);
         set_rail(1'b1);
         wait_clocks(RUN_CLOCKS);
@@ -423,12 +522,18 @@ module ldo_trim_tb;
         wait_clocks(10);
         check_result("drop after end");
 
+        // one low clock in every bit
+        for (b = 4; b >= 0; b = b - 1)
+            rail_pulse_in_bit(b == 2 ? 10 : 21, b);
+
+        // SUPPLY AND RESET
         // supply below range with rail_ok up: no count and no search
         power_on_reset(19);
         strobes_held = strobes;
         set_supply(1'b0);
         set_rail(1'b1);
         wait_clocks(3 * RUN_CLOCKS);
+        checks = checks + 1;
         if (trim !== 5'd16 || cmp_en !== 1'b0 || ready !== 1'b0 || strobes != strobes_held) begin
             failures = failures + 1;
             $display("SUPPLY HOLD FAIL trim=%0d cmp_en=%b ready=%b", trim, cmp_en, ready);
@@ -443,10 +548,7 @@ module ldo_trim_tb;
         wait_clocks(2 + SETTLE_CLOCKS + 45);
         set_supply(1'b0);
         wait_clocks(20);
-        if (trim !== 5'd16 || cmp_en !== 1'b0) begin
-            failures = failures + 1;
-            $display("SUPPLY RESTART FAIL trim=%0d cmp_en=%b", trim, cmp_en);
-        end
+        #2 check_restarted("supply drop in search", 1'b1);
         set_supply(1'b1);
         wait_clocks(RUN_CLOCKS);
         check_result("supply drop in search");
@@ -462,43 +564,41 @@ module ldo_trim_tb;
 
         // SUPPLY DIPS
         // Target 15 clears the MSB alone and target 16 clears every other bit, so
-        // between them each bit is tried once with each comparator answer.
+        // between them each bit is tried once with each comparator answer. A dip
+        // of 16 clocks restarts the search, except after the last strobe.
         for (b = 4; b >= 0; b = b - 1) begin
-            for (n = 0; n < 3; n = n + 1) begin
+            for (n = 0; n < 4; n = n + 1) begin
+                length = n == 0 ? 1 : n == 1 ? 8 : n == 2 ? 15 : 16;
                 for (t = 15; t <= 16; t = t + 1) begin
-                    dip_in_bit("at strobe", t, b, STROBE_CLOCK - 1, n == 0 ? 1 : n == 1 ? 8 : 15);
-                    dip_in_bit("after strobe", t, b, STROBE_CLOCK, n == 0 ? 1 : n == 1 ? 8 : 15);
-                    dip_in_bit("mid", t, b, BIT_CLOCKS / 2 - 1, n == 0 ? 1 : n == 1 ? 8 : 15);
+                    dip_in_bit("at strobe", t, b, STROBE_CLOCK - 1, length);
+                    dip_in_bit("mid", t, b, BIT_CLOCKS / 2 - 1, length);
+                    if (length < LOST_CLOCKS)
+                        dip_in_bit("after strobe", t, b, STROBE_CLOCK, length);
                 end
             end
         end
 
-        // 16 clocks low in a row: the search starts again from code 16 and the wait
-        dip_in_bit("mid", 16, 2, BIT_CLOCKS / 2 - 1, 16);
-        dip_in_bit("at strobe", 15, 4, STROBE_CLOCK - 1, 16);
+        // in the settling wait, from its middle and reaching its last clock
+        for (n = 0; n < 4; n = n + 1) begin
+            length = n == 0 ? 1 : n == 1 ? 8 : n == 2 ? 15 : 16;
+            dip_in_wait("mid wait", 22, SETTLE_CLOCKS / 2 - 3, length);
+            dip_in_wait("end of wait", 11, SETTLE_CLOCKS - 3, length);
+        end
 
-        // a 16-clock dip during the wait starts the count again
-        power_on_reset(22);
-        set_rail(1'b1);
-        wait_clocks(20);
-        supply_dip(16);
-        wait_search_end();
-        check_result("dip 16 in settling");
-
-        // chattering near the trip during the wait, then during the search
+        // vdd_ok chattering near its trip during the wait, then during the search
         power_on_reset(13);
         set_rail(1'b1);
         wait_clocks(4);
-        chatter(150);
+        supply_chatter(150);
         wait_search_end();
-        check_result("chatter in settling");
+        check_result("supply chatter in settling");
 
         power_on_reset(18);
         set_rail(1'b1);
         wait_bit_clock(3, 5);
-        chatter(200);
+        supply_chatter(200);
         wait_search_end();
-        check_result("chatter in search");
+        check_result("supply chatter in search");
 
         // rail_ok falls during a dip in the search: the search starts again at once
         power_on_reset(27);
@@ -514,15 +614,22 @@ module ldo_trim_tb;
         wait_search_end();
         check_result("rail drop in dip");
 
-        $display("VERDICT %s checks=%0d failures=%0d", failures == 0 ? "PASS" : "FAIL",
-                 checks, failures);
+        // COMPARATOR CHATTER
+        // every trip, with three fixed answer patterns near it
+        for (code = -1; code <= 32; code = code + 1) begin
+            chatter_search(code, 16'hACE1);
+            chatter_search(code, 16'h5A3C);
+            chatter_search(code, 16'h0F96);
+        end
+
+        $display("checks %0d", checks);
+        $display("failures = %0d", failures);
         $finish;
     end
 
     initial begin
         #100ms;
-        $display("VERDICT FAIL timeout checks=%0d failures=%0d", checks, failures + 1);
-        $finish;
+        $fatal(1, "hang guard: the bench did not end in 100 ms, %0d failures so far", failures);
     end
 
 endmodule

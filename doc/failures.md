@@ -105,7 +105,7 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 ## Trim logic: a dip at the strobe missed by the repeat
 - Seen: with the repeat rule in place, 15 of the logic bench's dip cases that start at a bit's strobe still kept a wrong bit.
 - Cause: vdd_ok passes the two-flop synchroniser, so a dip that starts at the strobe reached the logic only after the bit's last clock, when the bit was already kept.
-- Fix: the strobe moved from the bit's 20th clock to its 19th, so the synchronised vdd_ok of the strobe's own clock still falls inside the bit. All dip cases now end at the code of a clean search (tests/test_trim_logic.py).
+- Fix: the strobe moved from the bit's 20th clock to its 19th, so the synchronised vdd_ok of the strobe's own clock still falls inside the bit. All dip cases now end at the code of a clean search (logic bench, bench/ldo_trim_tb.sv).
 
 ## Trimmed output 0 to 2 mV low
 - Seen: the first cut's 12 startup runs trimmed to between -1.9 and +0.1 mV of 0.95 V.

@@ -75,13 +75,22 @@ The drawn blocks each have a configuration of their own, with zero DRC errors, a
 | gd_gm at 1 kHz (ldo_gd) | at least 60 uS | 88.0 | 101.9 | 74.8 | gd_gm |
 | div_ratio at code 16 (ldo_div) | 0.4200 to 0.4221 | 0.42100 | 0.42095 | 0.42127 | div_ratio |
 
-The comparator sigma was also read from `signoff sim signoff/ldo.toml comparator --corner tt` on the same commit, because `signoff run` prints only the rows that fail. Rows that are not met, or not built yet, are listed in signoff/pending with their best figure and reason. Every locked row of the regulator that is built is met at every corner. The supply-rejection stretch row misses at fast and 2 mA by 0.5 dB. The model, the noise estimate, the logic bench, reset test and flow, the supply rejection below 100 kHz and the datasheet are still open.
+The comparator sigma was also read from `signoff sim signoff/ldo.toml comparator --corner tt` on the same commit, because `signoff run` prints only the rows that fail. Rows that are not met, or not built yet, are listed in signoff/pending with their best figure and reason. Every locked row of the regulator that is built is met at every corner. The supply-rejection stretch row misses at fast and 2 mA by 0.5 dB. The model, the noise estimate, the trim logic's flow, the supply rejection below 100 kHz and the datasheet are still open.
 
 ## Trim
 
 The specification's five binary-weighted trim segments are the five binary-weighted levels of the divider's tap tree. The string has 32 equal unit segments between its top and bottom resistors, and a five-level tree of NMOS switches picks one of its 32 taps for FB. Bit 4 picks between taps 16 segments apart, bit 3 between taps 8 apart, and so on down to bit 0, so each bit moves the output by its binary weight (2 mV for bit 0, 32 mV for bit 4) while every weight is a count of the same unit resistor. Built so, the trim is monotonic at every code and its steps match as well as the unit segments do, which five separately sized resistors would not give. FB_SENSE, where the trim comparator reads, sits half a segment below the code-16 tap, so the search's last decision centres the trimmed output on 0.95 V.
 
 The search waits for RAIL_OK and VDD_OK and 32 settling clocks, then decides one bit in 20 clocks, strobing the comparator in the 19th. A bit whose clocks saw VDD_OK low is tried again; 16 low clocks in a row, or RAIL_OK falling, start the search again from code 16.
+
+The logic is judged in Icarus by the signoff bench `logic` (tools/logic_bench.sh), which builds and runs two testbenches and prints one figure each:
+
+| Testbench | Figure | Content |
+|---|---|---|
+| bench/ldo_trim_tb.sv | failures | every clock and every final code and READY against a cycle model of the search |
+| bench/ldo_trim_reset_tb.sv | unknown_outputs | samples with an unknown output bit, every clock from the release of POR_N to past the search's end |
+
+The first testbench strobes a behavioural comparator whose trip is swept over the 32 codes and past both ends of the range. It adds VDD_OK dips of 1, 8, 15 and 16 clocks at every bit's strobe and in the settling wait, RAIL_OK falling in the search, a late supply, resets in the search and VDD_OK chattering near its trip. Near the trip the comparator also chatters, answering the two codes beside it from fixed patterns, and the search must then end within one code of the trip. The reset testbench holds POR_N low with the other inputs at x, 0 and 1, the clock held as well so that the asynchronous reset alone must act, and once more at x with the clock running. A warning from iverilog fails the bench, as a missing figure line does.
 
 ## Layout
 
@@ -116,10 +125,10 @@ Runs kept outside CI: `make crossings` runs each block's shortest bench at the c
 |---|---|
 | ip/ | one subcircuit a file: ldo_pass, ldo_ea, ldo_gd, ldo_div (written by tools/gen_div.py), ldo_pump, ldo_bias, ldo_startup, ldo_vdet, ldo_cmp, ldo_ff, then ldo_core and ldo_top |
 | rtl/ | the trim search (ldo_trim.sv) and its d_cosim wrapper |
-| bench/ | ngspice decks: startup, trim, startup_slowramp (sharing power_up.inc and startup_measure.inc), steady, loadstep, comparator, bias, vdet, pump, the block benches of the drawn cells (pass_gm, ea_gain, gd_gm, div_ratio) and the core's AC design aid (core_ac) |
+| bench/ | ngspice decks: startup, trim, startup_slowramp (sharing power_up.inc and startup_measure.inc), steady, loadstep, comparator, bias, vdet, pump, the block benches of the drawn cells (pass_gm, ea_gain, gd_gm, div_ratio) and the core's AC design aid (core_ac), and the trim logic's two Icarus testbenches |
 | layout/ | the layout script, the finger merge of the extraction and the picture renderer |
 | sweeps/ | configurations and decks run outside CI: crossings, the supply dip, the AC design aid |
-| tools/ | gm/ID tables (gmid.py), the divider generator, the steady bench's tone analysis and the layout rule script |
+| tools/ | gm/ID tables (gmid.py), the divider generator, the steady bench's tone analysis, the layout rule script and the logic bench's command (logic_bench.sh) |
 | tests/ | unit tests, their inputs in cases/, and the planted faults in faults/ |
 | signoff/ | the locked limits, the configurations and the pending list |
 | doc/ | design review, failure notes, wire-load estimates and the layout pictures |

@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all logic gmid layout pictures crossings dip test signoff check clean
+.PHONY: all logic gmid layout pictures flow flow-picture crossings dip test signoff check clean
 
 # the long runs come in groups (trim 9, steady 9, startup and slow ramp 3 each) of 4 to 9
 # CPU minutes each; 12 jobs keep 8 cores busy while a group drains
@@ -36,6 +36,20 @@ layout:
 # pictures in doc/, rendered by KLayout
 pictures: layout
 	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/render.py $(DRAWN)
+
+# TRIM LOGIC THROUGH THE STOCK FLOW
+# the stock OpenROAD flow under build/flow, then its own timing and violation count
+FLOW_GDS = build/flow/results/ihp-sg13g2/ldo_trim/base/6_final.gds
+
+flow:
+	$(PYTHON) flow/flow.py
+
+$(FLOW_GDS):
+	$(PYTHON) flow/flow.py
+
+# doc/flow_ldo_trim.png is generated from the flow's final GDS, rendered by KLayout
+flow-picture: $(FLOW_GDS)
+	$${PYTHON_EXE:-/opt/eda/bin/python3} flow/picture.py
 
 # RUNS OUTSIDE CI
 # each block's shortest bench at the crossings of supply, temperature and passive corners

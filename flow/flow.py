@@ -1,0 +1,231 @@
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+from xml.etree import ElementTree
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW_DIR = ROOT / "flow"
+WORK_HOME = ROOT / "build" / "flow"
+PLATFORM = "ihp-sg13g2"
+DESIGN = "ldo_trim"
+VARIANT = "base"
+
+# slow Liberty for setup, fast for hold, one per session
+CORNERS = {
+    "slow": ("sg13g2_stdcell_slow_1p08V_125C.lib", "max"),
+    "fast": ("sg13g2_stdcell_fast_1p32V_m40C.lib", "min"),
+}
+
+# hang guard for the whole flow
+FLOW_TIMEOUT = 3600
+
+
+class ReportError(Exception):
+    pass
+
+
+def stage_dir(kind):
+    return WORK_HOME / kind / PLATFORM / DESIGN / VARIANT
+
+
+def read_report(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error.strerror}") from None
+
+
+# SLACK REPORT
+SLACK_LINE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
+
+
+def worst_slack(path):
+    slacks = []
+    paths = 0
+    for line in read_report(path).splitlines():
+        if line.startswith("Startpoint:"):
+            paths += 1
+        if "slack" in line:
+            match = SLACK_LINE.match(line)
+            if not match:
+                raise ReportError(f"{path}: unparsed slack line: {line.strip()}")
+            slack = float(match.group(1))
+            if (slack < 0) != (match.group(2) == "VIOLATED"):
+                raise ReportError(f"{path}: slack sign and verdict disagree: {line.strip()}")
+            slacks.append(slack)
+    if not slacks:
+        raise ReportError(f"{path}: no slack found")
+    if paths != len(slacks):
+        raise ReportError(f"{path}: {paths} paths but {len(slacks)} slacks")
+    return min(slacks)
+
+
+# PARASITIC ANNOTATION
+UNANNOTATED = re.compile(r"^Found (\d+) unannotated drivers of a net\.$")
+
+
+def unannotated_drivers(path):
+    counts = [int(match.group(1)) for line in read_report(path).splitlines()
+              if (match := UNANNOTATED.match(line.strip()))]
+    if len(counts) != 1:
+        raise ReportError(f"{path}: expected one count of unannotated drivers, found {len(counts)}")
+    return counts[0]
+
+
+# ROUTE DRC REPORT
+VIOLATION_LINE = re.compile(r"^violation type: \S.*$")
+DETAIL_LINE = re.compile(r"^\s+(srcs: .*|bbox = \(.*\) - \(.*\) on Layer \S+)$")
+
+
+def route_violations(path):
+    count = 0
+    for line in read_report(path).splitlines():
+        if not line.strip():
+            continue
+        if VIOLATION_LINE.match(line):
+            count += 1
+        elif not (count and DETAIL_LINE.match(line)):
+            raise ReportError(f"{path}: unparsed line: {line.strip()}")
+    return count
+
+
+# DETAILED ROUTING LOG
+ROUTER_COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$")
+ANTENNA_COUNT = re.compile(r"^\[INFO ANT-0002\] Found (\d+) net violations\.$")
+
+
+def route_log_counts(path):
+    router = []
+    antenna = []
+    for line in read_report(path).splitlines():
+        if match := ROUTER_COUNT.match(line.strip()):
+            router.append(int(match.group(1)))
+        if match := ANTENNA_COUNT.match(line.strip()):
+            antenna.append(int(match.group(1)))
+    if not router or not antenna:
+        raise ReportError(f"{path}: no final router or antenna count")
+    # the last of each is the router's final iteration and the check after the antenna repair
+    return router[-1], antenna[-1]
+
+
+# KLAYOUT DRC REPORT
+def klayout_violations(path):
+    try:
+        root = ElementTree.fromstring(read_report(path))
+    except ElementTree.ParseError as error:
+        raise ReportError(f"{path}: not a report database: {error}") from None
+    if root.tag != "report-database" or root.find("categories") is None or root.find("items") is None:
+        raise ReportError(f"{path}: report database without categories or items")
+    return len(root.findall("items/item"))
+
+
+# FLOW
+def flow_environment():
+    env = dict(os.environ)
+    env.setdefault("FLOW_HOME", "/opt/orfs/flow")
+    # Yosys's abc hangs with a long TMPDIR
+    env["TMPDIR"] = "/tmp"
+    # KLayout and Yosys keep settings and history under HOME, which must stay inside the build
+    env["HOME"] = str(WORK_HOME / "home")
+    (WORK_HOME / "home").mkdir(parents=True, exist_ok=True)
+    for name in ("XDG_CONFIG_HOME", "XDG_CACHE_HOME", "XDG_STATE_HOME", "XDG_DATA_HOME"):
+        env.pop(name, None)
+    return env
+
+
+def run_tool(command, env, log, cwd, timeout):
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=cwd, env=env, stdout=handle, stderr=subprocess.STDOUT,
+                                timeout=timeout)
+    if result.returncode:
+        sys.stderr.write("".join(Path(log).read_text().splitlines(True)[-40:]))
+        raise RuntimeError(f"{command[0]} failed with exit code {result.returncode} (log {log})")
+
+
+def run_flow(env):
+    for kind in ("logs", "objects", "reports", "results", "timing", "drc", "home"):
+        shutil.rmtree(WORK_HOME / kind, ignore_errors=True)
+    (WORK_HOME / "home").mkdir(parents=True)
+    command = ["make", "-f", f"{env['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
+               f"WORK_HOME={WORK_HOME}", f"FLOW_VARIANT={VARIANT}", "finish"]
+    run_tool(command, env, WORK_HOME / "make_finish.log", WORK_HOME, FLOW_TIMEOUT)
+
+
+# KLAYOUT DRC
+# The platform's own deck, with its global density rules off: they judge Activ, GatPoly and
+# metal density over the whole die, which the chip's fill sets, and the flow fills metal only.
+def run_drc(env):
+    out = WORK_HOME / "drc"
+    out.mkdir(parents=True, exist_ok=True)
+    gds = stage_dir("results") / "6_final.gds"
+    if not gds.is_file():
+        raise ReportError(f"missing {gds}")
+    report = out / f"{DESIGN}.lyrdb"
+    deck = f"{env['FLOW_HOME']}/platforms/{PLATFORM}/drc/sg13g2_minimal.lydrc"
+    command = ["klayout", "-b", "-rd", f"in_gds={gds}", "-rd", f"report_file={report}",
+               "-rd", "densityRules=false", "-r", deck]
+    run_tool(command, env, out / "drc.log", out, 600)
+    return report
+
+
+# TIMING
+def time_corner(env, corner):
+    liberty, delay = CORNERS[corner]
+    results = stage_dir("results")
+    out = WORK_HOME / "timing"
+    out.mkdir(parents=True, exist_ok=True)
+    timing_env = dict(env,
+                      TIMING_LIBERTY=f"{env['FLOW_HOME']}/platforms/{PLATFORM}/lib/{liberty}",
+                      TIMING_NETLIST=str(results / "6_final.v"),
+                      TIMING_SPEF=str(results / "6_final.spef"),
+                      TIMING_SDC=str(FLOW_DIR / "ldo_trim.sdc"),
+                      TIMING_DELAY=delay,
+                      TIMING_REPORT=str(out / f"{corner}_checks.rpt"),
+                      TIMING_ANNOTATION=str(out / f"{corner}_annotation.rpt"))
+    for name in ("TIMING_LIBERTY", "TIMING_NETLIST", "TIMING_SPEF"):
+        if not Path(timing_env[name]).is_file():
+            raise ReportError(f"missing {timing_env[name]}")
+    command = ["sta", "-no_init", "-no_splash", "-exit", str(FLOW_DIR / "timing.tcl")]
+    run_tool(command, timing_env, out / f"{corner}.log", out, 600)
+    if unannotated_drivers(timing_env["TIMING_ANNOTATION"]):
+        raise ReportError(f"{corner}: nets without parasitics, see {timing_env['TIMING_ANNOTATION']}")
+    return worst_slack(timing_env["TIMING_REPORT"])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--no-flow", action="store_true", help="check the last flow run again")
+    args = parser.parse_args()
+
+    env = flow_environment()
+    try:
+        if not args.no_flow:
+            run_flow(env)
+        setup = time_corner(env, "slow")
+        hold = time_corner(env, "fast")
+
+        # VIOLATIONS
+        # detailed routing (5_route_drc.rpt, its count matched against the router's last
+        # iteration in 5_2_route.log), net antenna violations of the check after detailed
+        # routing (5_2_route.log), and the platform deck's items on 6_final.gds
+        routed = route_violations(stage_dir("reports") / "5_route_drc.rpt")
+        router, antenna = route_log_counts(stage_dir("logs") / "5_2_route.log")
+        if routed != router:
+            raise ReportError(f"5_route_drc.rpt lists {routed} violations, the router's log {router}")
+        violations = routed + antenna + klayout_violations(run_drc(env))
+    except (ReportError, RuntimeError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
+    print(f"violations = {violations}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -75,7 +75,7 @@ The drawn blocks each have a configuration of their own, with zero DRC errors, a
 | gd_gm at 1 kHz (ldo_gd) | at least 60 uS | 88.0 | 101.9 | 74.8 | gd_gm |
 | div_ratio at code 16 (ldo_div) | 0.4200 to 0.4221 | 0.42100 | 0.42095 | 0.42127 | div_ratio |
 
-The comparator sigma was also read from `signoff sim signoff/ldo.toml comparator --corner tt` on the same commit, because `signoff run` prints only the rows that fail. Rows that are not met, or not built yet, are listed in signoff/pending with their best figure and reason. Every locked row of the regulator that is built is met at every corner. The supply-rejection stretch row misses at fast and 2 mA by 0.5 dB. The model, the noise estimate, the trim logic's flow, the supply rejection below 100 kHz and the datasheet are still open.
+The comparator sigma was also read from `signoff sim signoff/ldo.toml comparator --corner tt` on the same commit, because `signoff run` prints only the rows that fail. Rows that are not met, or not built yet, are listed in signoff/pending with their best figure and reason. Every locked row of the regulator that is built is met at every corner. The supply-rejection stretch row misses at fast and 2 mA by 0.5 dB. The model, the noise estimate, the supply rejection below 100 kHz and the datasheet are still open.
 
 ## Trim
 
@@ -101,11 +101,27 @@ ldo_pass, ldo_ea, ldo_gd and ldo_div are drawn by one gdstk script, layout/ldo_l
 ![ldo_gd](doc/layout_ldo_gd.png)
 ![ldo_div](doc/layout_ldo_div.png)
 
+## Logic layout
+
+The trim logic (rtl/ldo_trim.sv, 29 flip-flops and 189 cells once routed) is taken through the machine's stock OpenROAD flow (ORFS, platform ihp-sg13g2) by flow/flow.py, which `make flow` runs and which is the `flow` bench of signoff/ldo.toml. The flow reads flow/config.mk and the constraints in flow/ldo_trim.sdc: the 10 MHz clock on CLK, every other port 20 ns outside the block for setup and 0 ns for hold, and a 5% early and late derate. It repairs timing at the slow and fast corners together. The die is 145 um square and its core 104.6 by 102.1 um, as the power ring needs. Everything the flow writes stays in build/flow.
+
+The script then times the routed netlist (6_final.v) with OpenSTA and the flow's OpenRCX extraction (6_final.spef), one corner loaded in each session: the slow Liberty (1.08 V, 125 C) for setup and recovery, the fast Liberty (1.32 V, -40 C) for hold and removal. The slow Liberty lies below the least supply of 1.14 V. Both sessions use the one nominal extraction that the flow writes. The violation count adds the detailed router's DRC report (5_route_drc.rpt), the antenna check after detailed routing (5_2_route.log) and the items of the platform's KLayout deck (sg13g2_minimal) on 6_final.gds with its global density rules off. Those rules judge the whole chip's fill.
+
+| Row | Limit | Figure |
+|---|---|---|
+| flow_setup_slack, slow | at least 0 ns | 78.18 ns |
+| flow_hold_slack, fast | at least 0 ns | 0.123 ns |
+| flow_violations | at most 0 | 0 |
+
+The figures were read from `signoff sim signoff/ldo.toml flow --out build/sim_flow` on 2026-12-25. The bench takes about 1.5 CPU minutes. The picture is made by `make flow-picture`.
+
+![ldo_trim](doc/flow_ldo_trim.png)
+
 ## Required tool
 
 `signoff` is the project's sign-off. The project writes no check of its own for what it judges. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Also needed: ngspice 45 with its XSPICE code models and Icarus Verilog 13 with its ngspice shim (ivlng), the IHP SG13G2 kit under $PDK_ROOT, Magic and KLayout (with its Python module, at $PYTHON_EXE), Python 3 with numpy and gdstk, and GNU make.
+Also needed: ngspice 45 with its XSPICE code models and Icarus Verilog 13 with its ngspice shim (ivlng), the IHP SG13G2 kit under $PDK_ROOT, Magic and KLayout (with its Python module, at $PYTHON_EXE), OpenROAD-flow-scripts at $FLOW_HOME with openroad, sta and yosys, Python 3 with numpy and gdstk, and GNU make.
 
 ## Commands
 
@@ -125,10 +141,11 @@ Runs kept outside CI: `make crossings` runs each block's shortest bench at the c
 |---|---|
 | ip/ | one subcircuit a file: ldo_pass, ldo_ea, ldo_gd, ldo_div (written by tools/gen_div.py), ldo_pump, ldo_bias, ldo_startup, ldo_vdet, ldo_cmp, ldo_ff, then ldo_core and ldo_top |
 | rtl/ | the trim search (ldo_trim.sv) and its d_cosim wrapper |
+| flow/ | the trim logic's stock OpenROAD flow: configuration, constraints, track and routing scripts, the script that runs it and times the result, and the picture renderer |
 | bench/ | ngspice decks: startup, trim, startup_slowramp (sharing power_up.inc and startup_measure.inc), steady, loadstep, comparator, bias, vdet, pump, the block benches of the drawn cells (pass_gm, ea_gain, gd_gm, div_ratio) and the core's AC design aid (core_ac), and the trim logic's two Icarus testbenches |
 | layout/ | the layout script, the finger merge of the extraction and the picture renderer |
 | sweeps/ | configurations and decks run outside CI: crossings, the supply dip, the AC design aid |
 | tools/ | gm/ID tables (gmid.py), the divider generator, the steady bench's tone analysis, the layout rule script and the logic bench's command (logic_bench.sh) |
 | tests/ | unit tests, their inputs in cases/, and the planted faults in faults/ |
 | signoff/ | the locked limits, the configurations and the pending list |
-| doc/ | design review, failure notes, wire-load estimates and the layout pictures |
+| doc/ | design review, failure notes, wire-load estimates and the layout pictures, the trim logic's among them |

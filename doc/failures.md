@@ -135,3 +135,13 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 ## Pass array extracted finger by finger
 - Seen: Magic extracted the drawn ldo_pass as 220 separate transistors, one a finger, where the schematic has one device of 220 fingers.
 - Fix: layout/merge.py joins parallel fingers of the extracted netlist into one device with the summed width, as the schematic has it, and keeps every parasitic capacitance. The extracted benches still take about 27% more CPU than on the schematic (loadstep at tt: 175 s against 222 s).
+
+## Logic flow: global density items from the platform's DRC deck
+- Seen: in the first run of the trim logic through the stock OpenROAD flow, `make drc` (the platform's sg13g2_minimal deck on 6_final.gds) gave 13 items, one for each global density rule (Activ, GatPoly and Metal1 to Metal5), each marking the whole 140 um die. The router's DRC report and the antenna check were clean.
+- Cause: these rules judge density over the whole chip or over 800 um tiles. The flow fills Metal1 to TopMetal2 only and places no Activ or GatPoly fill, and a block this small cannot carry the chip's share.
+- Fix: flow/flow.py runs the same deck with its own switch densityRules=false and counts every other item. Density is left to the chip's fill.
+
+## Logic flow: dummy clock loads listed without parasitics
+- Seen: the first timing session after the flow stopped on three drivers without parasitics, clkload0/Y to clkload2/Y.
+- Cause: the clock tree builder adds these inverters as dummy loads on the leaves, and their outputs drive no net, so the SPEF has nothing for them.
+- Fix: flow/timing.tcl counts only the unannotated drivers that drive a net, and the script fails on any of those.

@@ -1,0 +1,630 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+from steady_post import DataError, read_wrdata  # noqa: E402
+
+HANG_GUARD_S = 1800
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+FAILURE = re.compile(r"^(error|.*\berror\b:|.*timestep too small|.*simulation\(s\) aborted|.*no such vector)",
+                     re.IGNORECASE | re.MULTILINE)
+
+CLOCK_HZ = 10e6
+TONE_HZ = 9.9e6
+TONE_V = 2e-3
+
+
+class BlockError(Exception):
+    pass
+
+
+# FIGURES FROM A LOG
+
+def read_figures(text, names):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise BlockError(f"{name} is printed twice")
+        try:
+            number = float(value)
+        except ValueError:
+            raise BlockError(f"{name} is not a number: {value}")
+        if not math.isfinite(number):
+            raise BlockError(f"{name} is not finite: {value}")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BlockError(f"missing from the block run: {', '.join(missing)}")
+    return found
+
+
+# NGSPICE
+
+class Runner:
+
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ["SIGNOFF_CORNER"]
+        except KeyError as error:
+            raise BlockError(f"{error.args[0]} is not set; the model runs as a signoff command bench")
+        self.root = Path.cwd()
+
+    def load(self):
+        value = os.environ.get("SIGNOFF_ILOAD")
+        if value is None:
+            raise BlockError("SIGNOFF_ILOAD is not set; the noise row runs at each load")
+        return float(value)
+
+    def run(self, name, title, body, header=None):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"{title}\n.include {header or self.header}\n.include {self.netlist}\n{body}\n.end\n")
+        try:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True,
+                                    text=True, timeout=HANG_GUARD_S)
+        except subprocess.TimeoutExpired:
+            raise BlockError(f"{name}: ngspice did not finish")
+        log = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        if result.returncode != 0:
+            raise BlockError(f"{name}: ngspice exit {result.returncode}")
+        failure = FAILURE.search(log)
+        if failure:
+            raise BlockError(f"{name}: {failure.group(0).strip()[:120]}")
+        return log
+
+
+# PUMPED POINT AND TONE
+
+BENCH_SOURCES = """
+* SUPPLY, REFERENCE AND CLOCK
+Vsupply vsrc VSS {{vdd}}
+Vtone vsrc vt sin(0 {amplitude} {tone} {onset})
+Rsupply vt vl 1
+Lsupply vl VDD 1n
+Vground VSS 0 0
+Vref vrefs VSS 0.4
+Rref vrefs VREF 1k
+Vclock clks VSS pulse(0 {{vdd}} 0 0.2n 0.2n 49.8n 100n)
+Rclock clks CLK 50
+"""
+
+PUMPED_NODES = {"vout": "v(VOUT)", "vdd": "v(VDD)", "vaux": "v(xcore.vaux)", "vg": "v(xcore.vg)",
+                "ea_out": "v(xcore.ea_out)", "fb": "v(xcore.fb)", "rail_ok": "v(rail_ok)"}
+
+QUIET_FROM_S = 1.0e-6
+QUIET_TO_S = 1.5e-6
+TONE_ONSET_S = 1.5e-6
+TONE_FROM_S = 2.0e-6
+TONE_TO_S = 5.0e-6
+
+
+def pumped_run(runner, iload, tone):
+    stop = TONE_TO_S if tone else QUIET_TO_S
+    sources = BENCH_SOURCES.format(amplitude=TONE_V if tone else 0, tone=TONE_HZ, onset=TONE_ONSET_S)
+    measures = "\n".join(f"meas tran {name}_v avg {node} from={QUIET_FROM_S} to={QUIET_TO_S}\n"
+                         f"echo \"{name}_v = $&{name}_v\"" for name, node in PUMPED_NODES.items())
+    body = f""".include {runner.root}/ip/ldo_core.sp
+{sources}
+* DUT AND LOAD
+Xcore VDD VSS VOUT VOUT VREF CLK VSS VSS VSS VSS VDD VSS VSS cmp_out rail_ok vdd_ok por_n ldo_core
+Rload VOUT VSS {0.95 / iload:.6g}
+XCload VOUT VSS cap_cmim w=365u l=365u
+
+.ic v(xcore.vaux)=2.2
+.options reltol=1e-4 vntol=1e-7 trtol=28
+.control
+set num_threads=1
+save {' '.join(PUMPED_NODES.values())}
+tran 0.5n {stop} 0 0.5n
+{measures}
+linearize v(VOUT) v(VDD)
+wrdata tone.dat v(VOUT) v(VDD)
+.endc"""
+    log = runner.run("pumped" + ("_tone" if tone else ""), "Pumped LDO core at code 16", body)
+    point = read_figures(log, [f"{name}_v" for name in PUMPED_NODES])
+    point = {name[:-2]: value for name, value in point.items()}
+    if point["rail_ok"] < 0.5 * runner.vdd:
+        raise BlockError(f"rail_ok low at the pumped point ({point['rail_ok']:.3f} V)")
+    if tone:
+        try:
+            time, (vout, vdd) = read_wrdata(runner.folder / "tone.dat", 2)
+        except DataError as error:
+            raise BlockError(str(error))
+        point["tone_psr_db"] = tone_rejection(time, vdd, vout, TONE_FROM_S, TONE_TO_S, TONE_HZ)
+    return point
+
+
+def tone_phasors(time, signal, start, stop, frequencies):
+    # least squares over the window with a slow drift and the pump's harmonics, so that
+    # the window need not hold whole periods of the tone and the clock together
+    inside = (time >= start) & (time <= stop)
+    t = time[inside] - start
+    if len(t) < 100:
+        raise BlockError(f"{len(t)} samples in the tone window")
+    columns = [np.ones_like(t), t / (stop - start)]
+    for f in frequencies:
+        columns += [np.cos(2 * math.pi * f * t), np.sin(2 * math.pi * f * t)]
+    fit, *_ = np.linalg.lstsq(np.array(columns).T, signal[inside], rcond=None)
+    return [complex(fit[2 + 2 * k], -fit[3 + 2 * k]) for k in range(len(frequencies))]
+
+
+def tone_rejection(time, vdd, vout, start, stop, tone):
+    frequencies = [tone] + [k * CLOCK_HZ for k in range(1, 5)]
+    supply = tone_phasors(time, vdd, start, stop, frequencies)[0]
+    output = tone_phasors(time, vout, start, stop, frequencies)[0]
+    if abs(supply) < 0.5 * TONE_V:
+        raise BlockError(f"the {tone:g} Hz tone is missing at VDD")
+    return 20 * math.log10(abs(supply) / abs(output))
+
+
+# CORE AT DC
+# The pump is the core's only clocked block. With it replaced by a bench source at its
+# pumped average, the rest of the core has a true operating point at either load.
+
+BIAS_NETS = {"ib_ea": "Xea", "ib_gd": "Xgd", "ib_ff": "Xff"}
+OP_NETS = ["VDD", "VOUT", "VG", "EA_OUT", "FB", "FB_SENSE", "VREF", "RAIL_OK", "ib_ea", "ib_gd", "ib_ff", "ib_cmp",
+           "ib_su", "ib_vd"]
+
+
+def core_body(path):
+    lines = Path(path).read_text().splitlines()
+    starts = [k for k, line in enumerate(lines) if line.lower().startswith(".subckt ldo_core ")]
+    ends = [k for k, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(starts) != 1 or len(ends) != 1:
+        raise BlockError(f"{path}: expected one ldo_core subcircuit")
+    body = []
+    pumps = 0
+    for line in lines[starts[0] + 1:ends[0]]:
+        words = line.split()
+        if words and words[0] == "Xpump":
+            pumps += 1
+            continue
+        if words and words[0] in BIAS_NETS.values():
+            net = next(net for net, instance in BIAS_NETS.items() if instance == words[0])
+            if words.count(net) != 1:
+                raise BlockError(f"{path}: {words[0]} does not take {net} once")
+            words[words.index(net)] = f"{net}_meter"
+            line = " ".join(words) + f"\nVmeter_{net} {net} {net}_meter 0"
+        body.append(line)
+    if pumps != 1:
+        raise BlockError(f"{path}: expected one Xpump line, found {pumps}")
+    return "\n".join(body)
+
+
+def wire_loads(path):
+    loads = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].startswith("Cw_") and words[2] == "VSS":
+            loads[words[1]] = spice_number(words[3])
+    if not loads:
+        raise BlockError(f"{path}: no wire loads found")
+    return loads
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.lower())
+    if not match:
+        raise BlockError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def operating_point(runner, vaux, iload):
+    body = f"""* CORE WITHOUT ITS PUMP
+{core_body(runner.root / "ip" / "ldo_core.sp")}
+
+* BENCH
+Vsupply vsrc VSS {{vdd}}
+Rsupply vsrc VDD 1
+Vground VSS 0 0
+Vaux VAUX VSS {vaux:.6g}
+Vref vrefs VSS 0.4
+Rref vrefs VREF 1k
+Vclock CLK VSS 0
+Vcode_high T4 VSS {{vdd}}
+Vcode_low T0 VSS 0
+Rcode1 T1 T0 1
+Rcode2 T2 T0 1
+Rcode3 T3 T0 1
+Vcmp_off CMP_EN VSS 0
+Rstrobe CMP_STROBE CMP_EN 1
+Vsense VSENSE VOUT 0
+Rload VOUT VSS {0.95 / iload:.6g}
+XCload VOUT VSS cap_cmim w=365u l=365u
+
+.control
+set num_threads=1
+op
+{chr(10).join(f'echo "v_{net.lower()} = $&v({net})"' for net in OP_NETS)}
+{chr(10).join(f'echo "i_{net} = $&i(vmeter_{net})"' for net in BIAS_NETS)}
+echo "i_aux = $&i(vaux)"
+.endc"""
+    log = runner.run(f"op_{iload * 1e3:g}ma", "LDO core at DC with VAUX from a bench source", body)
+    names = [f"v_{net.lower()}" for net in OP_NETS] + [f"i_{net}" for net in BIAS_NETS] + ["i_aux"]
+    point = read_figures(log, names)
+    point["vaux"] = vaux
+    point["iload"] = iload
+    return point
+
+
+# BLOCK SMALL-SIGNAL RUNS
+# Each block is biased from bench sources at the operating point, with a copy for each
+# port that is driven. The currents into the ports give the columns of its admittance
+# matrix, and the feed-forward's inner nets give its stage gain and branch currents.
+
+AC_GRID = "dec 20 1k 100meg"
+
+
+class Block:
+
+    def __init__(self, name, cell, ports, driven, measured, probes=(), load=""):
+        self.name = name
+        self.load = load            # next stage, formatted with the copy's nodes
+        self.cell = cell
+        self.ports = ports          # (port, source), source "v:NET", "i:NET", "gnd" or "=PORT"
+        self.driven = driven
+        self.measured = measured
+        self.probes = probes        # inner nets read in every copy
+
+    def deck(self, op):
+        lines = [f"* {self.name.upper()}"]
+        for drive in self.driven:
+            nodes = {}
+            for port, source in self.ports:
+                node = f"{self.name}_{drive}_{port}".lower()
+                if source == "gnd":
+                    node = "VSS"
+                elif source.startswith("c:"):
+                    lines.append(f"C{node} {node} VSS {source[2:]}")
+                elif source.startswith("="):
+                    node = nodes[source[1:]]
+                elif source.startswith("v:"):
+                    ac = " ac 1" if port == drive else ""
+                    lines.append(f"V{node} {node} VSS dc {op_value(op, source[2:]):.6g}{ac}")
+                elif source.startswith("i:"):
+                    ac = " ac 1" if port == drive else ""
+                    lines.append(f"I{node} {node} VSS dc {abs(op_value(op, source[2:])):.6g}{ac}")
+                else:
+                    raise BlockError(f"{self.name}: unknown source {source}")
+                nodes[port] = node
+            lines.append(f"X{self.name}_{drive} {' '.join(nodes[port] for port, _ in self.ports)} {self.cell}")
+            if self.load:
+                lines.append(self.load.format(copy=f"{self.name}_{drive}", **nodes))
+        return "\n".join(lines)
+
+    def vectors(self):
+        names = []
+        for drive in self.driven:
+            names += [f"i(v{self.name}_{drive}_{port})".lower() for port in self.measured]
+            names += [f"v(x{self.name}_{drive}.{net})".lower() for net in self.probes]
+        return names
+
+
+def op_value(op, name):
+    key = name if name in op else f"v_{name.lower()}"
+    if key not in op:
+        raise BlockError(f"the operating point has no {name}")
+    return op[key]
+
+
+BLOCKS = [
+    Block("pass", "ldo_pass", [("d", "v:VDD"), ("g", "v:VG"), ("s", "v:VOUT"), ("b", "gnd")],
+          driven=["d", "g", "s"], measured=["d", "g", "s"]),
+    Block("ea", "ldo_ea", [("vdd", "v:VDD"), ("vss", "gnd"), ("inp", "v:FB"), ("inn", "v:VREF"),
+                           ("out", "v:EA_OUT"), ("ib", "i:i_ib_ea")],
+          driven=["vdd", "inp", "out", "ib"], measured=["inp", "out"]),
+    Block("gd", "ldo_gd", [("vaux", "v:vaux"), ("vss", "gnd"), ("in", "v:EA_OUT"), ("ref", "v:VREF"),
+                           ("vg", "v:VG"), ("ib", "i:i_ib_gd"), ("en", "v:RAIL_OK")],
+          driven=["vaux", "in", "vg", "ib"], measured=["in", "vg"]),
+    Block("ff", "ldo_ff", [("vdd", "v:VDD"), ("vss", "gnd"), ("ib", "i:i_ib_ff"), ("vg", "v:VG")],
+          driven=["vdd", "vg", "ib"], measured=["vg"], probes=["out"]),
+    Block("div", "ldo_div", [("vsense", "v:VOUT"), ("vss", "gnd"), ("vdd", "v:VDD"), ("fb", "v:FB"),
+                             ("fb_sense", "c:15f"), ("t0", "gnd"), ("t1", "gnd"), ("t2", "gnd"),
+                             ("t3", "gnd"), ("t4", "=vdd")],
+          driven=["vsense", "vdd", "fb"], measured=["vsense", "fb"],
+          load="Vcmp_{copy}_ref {copy}_vref VSS 0.4\nVcmp_{copy}_ib {copy}_ib VSS {{ib_cmp}}\n"
+               "Xcmp_{copy} {vdd} VSS {fb_sense} {copy}_vref VSS VSS {copy}_cmp_out {copy}_ib ldo_cmp"),
+]
+
+
+LOAD = Block("load", "cap_cmim w=365u l=365u", [("p", "v:VOUT"), ("m", "gnd")], driven=["p"], measured=["p"])
+
+
+class Filter:
+    # the pump's output filter, its devices copied from the netlist under test
+
+    name = "filter"
+
+    def __init__(self, netlist):
+        lines = Path(netlist).read_text().splitlines()
+        inside = False
+        self.devices = []
+        for line in lines:
+            words = line.split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                inside = len(words) > 1 and words[1] == "ldo_pump"
+            elif words[0].lower() == ".ends":
+                inside = False
+            elif inside and words[0][0] in "Xx" and len(words) > 4:
+                pins = set(words[1:3])
+                if (pins == {"vp", "VAUX"} and "rppd" in words) or (pins == {"VAUX", "VSS"} and "cap_cmim" in words):
+                    names = {"vp": "filter_vp", "VAUX": "filter_aux"}
+                    self.devices.append(" ".join([words[0] + "_filter"] + [names.get(w, w) for w in words[1:]]))
+        if not any("rppd" in line for line in self.devices) or not any("cap_cmim" in line for line in self.devices):
+            raise BlockError("the pump's filter resistor and capacitors are not in the netlist")
+
+    def deck(self, op):
+        return "* PUMP FILTER\n" + f"Vfilter_vp filter_vp VSS dc {op['vaux']:.6g} ac 1\n" + "\n".join(self.devices)
+
+    def vectors(self):
+        return ["i(vfilter_vp)"]
+
+
+def block_runs(runner, op, tag):
+    parts = BLOCKS + [LOAD, Filter(runner.netlist)]
+    loads = "\n\n".join(block.deck(op) for block in parts).replace("{ib_cmp}", f"{op['v_ib_cmp']:.6g}")
+    vectors = [name for block in parts for name in block.vectors()]
+    body = f"""{loads}
+Vground VSS 0 0
+
+.control
+set num_threads=1
+ac {AC_GRID}
+wrdata blocks_{tag}.dat {' '.join(vectors)}
+.endc"""
+    runner.run(f"blocks_{tag}", "LDO blocks at the operating point, one copy for each driven port", body)
+    frequency, columns = read_complex_table(runner.folder / f"blocks_{tag}.dat", len(vectors))
+    return frequency, dict(zip(vectors, columns))
+
+
+def read_complex_table(path, count):
+    if not path.is_file():
+        raise BlockError(f"no block result {path.name}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3 * count:
+            raise BlockError(f"{path.name}:{number}: {len(fields)} fields, expected {3 * count}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BlockError(f"{path.name}:{number}: not a number")
+    if len(rows) < 2:
+        raise BlockError(f"{path.name} holds {len(rows)} frequencies")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise BlockError(f"{path.name} holds a value that is not finite")
+    frequency = table[:, 0]
+    for k in range(count):
+        if not np.allclose(table[:, 3 * k], frequency, rtol=1e-9):
+            raise BlockError(f"{path.name}: column {k} is on another frequency grid")
+    return frequency, [table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(count)]
+
+
+# BLOCK NOISE
+# Each block's noise is read as a voltage at one port, held to its operating point through a
+# noiseless resistor, so that the model can turn it into a current with the port's admittance.
+# The bias currents are noiseless in the other blocks' runs and come from the bias block's own.
+
+NOISE_GRID = "dec 20 10k 100meg"
+HOLD_OHM = 10e3
+
+
+def noise_deck(op):
+    hold = f"{HOLD_OHM:g} noisy=0"
+    return f"""* ERROR AMPLIFIER, INPUT-REFERRED
+Vn_ea_vdd n_ea_vdd VSS dc {op['v_vdd']:.6g}
+Vn_ea_inp n_ea_inp VSS dc {op['v_fb']:.6g} ac 1
+Vn_ea_inn n_ea_inn VSS dc {op['v_vref']:.6g}
+Vn_ea_hold n_ea_hold VSS dc {op['v_ea_out']:.6g}
+Rn_ea_hold n_ea_hold n_ea_out {hold}
+In_ea_ib n_ea_ib VSS dc {abs(op['i_ib_ea']):.6g}
+Xn_ea n_ea_vdd VSS n_ea_inp n_ea_inn n_ea_out n_ea_ib ldo_ea
+
+* DIVIDER AT FB, OPEN
+Vn_div_vsense n_div_vsense VSS dc {op['v_vout']:.6g} ac 1
+Vn_div_vdd n_div_vdd VSS dc {op['v_vdd']:.6g}
+Cn_div_fb_sense n_div_fb_sense VSS 15f
+Xn_div n_div_vsense VSS n_div_vdd n_div_fb n_div_fb_sense VSS VSS VSS VSS n_div_vdd ldo_div
+
+* GATE DRIVER AT VG
+Vn_gd_vaux n_gd_vaux VSS dc {op['vaux']:.6g}
+Vn_gd_in n_gd_in VSS dc {op['v_ea_out']:.6g} ac 1
+Vn_gd_ref n_gd_ref VSS dc {op['v_vref']:.6g}
+Vn_gd_en n_gd_en VSS dc {op['v_rail_ok']:.6g}
+Vn_gd_hold n_gd_hold VSS dc {op['v_vg']:.6g}
+Rn_gd_hold n_gd_hold n_gd_vg {hold}
+In_gd_ib n_gd_ib VSS dc {abs(op['i_ib_gd']):.6g}
+Xn_gd n_gd_vaux VSS n_gd_in n_gd_ref n_gd_vg n_gd_ib n_gd_en ldo_gd
+
+* FEED-FORWARD AT VG
+Vn_ff_vdd n_ff_vdd VSS dc {op['v_vdd']:.6g} ac 1
+Vn_ff_hold n_ff_hold VSS dc {op['v_vg']:.6g}
+Rn_ff_hold n_ff_hold n_ff_vg {hold}
+In_ff_ib n_ff_ib VSS dc {abs(op['i_ib_ff']):.6g}
+Xn_ff n_ff_vdd VSS n_ff_ib n_ff_vg ldo_ff
+
+* BIAS BLOCK AT ITS OUTPUTS
+Vn_bias_vdd n_bias_vdd VSS dc {op['v_vdd']:.6g} ac 1
+""" + "\n".join(f"Vn_bias_{net} n_bias_{net}_hold VSS dc {op['v_' + net]:.6g}\n"
+                 f"Rn_bias_{net} n_bias_{net}_hold n_bias_{net} {1e3:g} noisy=0"
+                 for net in ("ib_ea", "ib_cmp", "ib_gd", "ib_su", "ib_vd", "ib_ff")) + """
+Xn_bias n_bias_vdd VSS n_bias_ib_ea n_bias_ib_cmp n_bias_ib_gd n_bias_ib_su n_bias_ib_vd n_bias_ib_ff ldo_bias"""
+
+
+NOISE_OUTPUTS = [("ea", "v(n_ea_out)", "vn_ea_inp", "inoise_spectrum"),
+                 ("div", "v(n_div_fb)", "vn_div_vsense", "onoise_spectrum"),
+                 ("gd", "v(n_gd_vg)", "vn_gd_in", "onoise_spectrum"),
+                 ("ff", "v(n_ff_vg)", "vn_ff_vdd", "onoise_spectrum"),
+                 ("ib_ea", "v(n_bias_ib_ea)", "vn_bias_vdd", "onoise_spectrum"),
+                 ("ib_gd", "v(n_bias_ib_gd)", "vn_bias_vdd", "onoise_spectrum"),
+                 ("ib_ff", "v(n_bias_ib_ff)", "vn_bias_vdd", "onoise_spectrum")]
+
+
+def noise_runs(runner, op, tag):
+    analyses = []
+    for name, output, source, spectrum in NOISE_OUTPUTS:
+        summary = " 1" if name == "div" else ""
+        analyses.append(f"noise {output} {source} {NOISE_GRID}{summary}\n"
+                        + ("print all\n" if summary else "")
+                        + f"setplot previous\nwrdata noise_{tag}_{name}.dat {spectrum}\ndestroy all")
+    body = f"""{noise_deck(op)}
+Vground VSS 0 0
+.options sparse
+
+.control
+set num_threads=1
+{chr(10).join(analyses)}
+.endc"""
+    log = runner.run(f"noise_{tag}", "LDO blocks' noise at the operating point", body)
+    spectra = {}
+    for name, *_ in NOISE_OUTPUTS:
+        frequency, (density,) = read_real_table(runner.folder / f"noise_{tag}_{name}.dat", 1)
+        spectra[name] = density ** 2
+    resistors = resistor_noise(log, "xn_div")
+    return frequency, spectra, resistors
+
+
+def resistor_noise(log, instance):
+    # the divider's listing must hold thermal noise from its rppd bodies (r3_cmc devices)
+    total = 0.0
+    count = 0
+    for name, value in re.findall(r"^onoise_total_(.+?)\s*=\s*(\S+)\s*$", log, re.MULTILINE):
+        if f".{instance}." in name and name.endswith("_body thermal noise") and float(value) > 0:
+            total += float(value) ** 2
+            count += 1
+    if count == 0:
+        raise BlockError("the divider's rppd resistors show no thermal noise in the listing")
+    return count, math.sqrt(total)
+
+
+def read_real_table(path, count):
+    if not path.is_file():
+        raise BlockError(f"no block result {path.name}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * count:
+            raise BlockError(f"{path.name}:{number}: {len(fields)} fields, expected {2 * count}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BlockError(f"{path.name}:{number}: not a number")
+    if len(rows) < 2:
+        raise BlockError(f"{path.name} holds {len(rows)} frequencies")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise BlockError(f"{path.name} holds a value that is not finite")
+    return table[:, 0], [table[:, 2 * k + 1] for k in range(count)]
+
+
+# MISMATCH OF THE TRIM PATH
+# Each copy of a block draws its own mismatch from the kit's mismatch libraries, so one run
+# holds every sample. The trim leaves the comparator's offset and the sense tap's ratio error.
+
+SAMPLES = 30
+BIAS_LOADS = ("ib_ea", "ib_gd", "ib_su", "ib_vd", "ib_ff")
+PREAMP_STEP_V = 1e-3
+
+
+def mismatch_header(runner):
+    lines = []
+    changed = 0
+    for line in Path(runner.header).read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and words[2].startswith(("mos_", "res_")):
+            words[2] += "_mismatch"
+            changed += 1
+            line = " ".join(words)
+        lines.append(line)
+    if changed < 3:
+        raise BlockError("the corner header has no MOS and resistor libraries to switch to mismatch")
+    path = runner.folder / "header_mismatch.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def mismatch_runs(runner, op):
+    copies = []
+    for k in range(SAMPLES):
+        copies.append(f"Xdiv{k} sense VSS VDD fb{k} fs{k} t0 VSS VSS VSS VDD ldo_div\nCfs{k} fs{k} VSS 15f")
+        loads = " ".join(f"b{k}_{net}" for net in ("ib_ea", "ib_cmp", "ib_gd", "ib_su", "ib_vd", "ib_ff"))
+        copies.append(f"Xbias{k} VDD VSS {loads} ldo_bias\n"
+                      + "\n".join(f"Vb{k}_{net} b{k}_{net} VSS {op['v_' + net]:.6g}" for net in BIAS_LOADS)
+                      + f"\nXcmp{k} VDD VSS inp VREF VDD VSS out{k} b{k}_ib_cmp ldo_cmp")
+    sense = " ".join(f"v(fs{k})" for k in range(SAMPLES))
+    tap = " ".join(f"v(fb{k})" for k in range(SAMPLES))
+    preamp = " ".join(f"v(xcmp{k}.o2p)-v(xcmp{k}.o2n)" for k in range(SAMPLES))
+    body = f"""* SAMPLES
+{chr(10).join(copies)}
+
+* BENCH
+Vsupply VDD VSS {op['v_vdd']:.6g}
+Vground VSS 0 0
+Vsense sense VSS {op['v_vout']:.6g}
+Vcode t0 VSS 0
+Vref VREF VSS {op['v_vref']:.6g}
+Vinp inp VSS {op['v_vref']:.6g}
+
+.control
+set num_threads=1
+dc vinp {op['v_vref']:.6g} {op['v_vref'] + PREAMP_STEP_V:.6g} {PREAMP_STEP_V:g} vcode 0 {op['v_vdd']:.6g} {op['v_vdd']:.6g}
+wrdata mismatch_sense.dat {sense}
+wrdata mismatch_tap.dat {tap}
+wrdata mismatch_preamp.dat {preamp}
+.endc"""
+    runner.run("mismatch", "Trim divider, bias and comparator copies under mismatch", body,
+               header=mismatch_header(runner))
+    # rows: code 16 at VREF and 1 mV above it, then code 17 likewise
+    sense = read_rows(runner.folder / "mismatch_sense.dat", SAMPLES, 4)[0]
+    tap = read_rows(runner.folder / "mismatch_tap.dat", SAMPLES, 4)
+    preamp = read_rows(runner.folder / "mismatch_preamp.dat", SAMPLES, 4)
+    table = {"sense": sense, "code16": tap[0], "code17": tap[2], "preamp0": preamp[0], "preamp1": preamp[1]}
+
+    # the trim ends where the fixed sense tap meets VREF, and each code moves the EA's tap
+    trimmed = op["v_vref"] * op["v_vout"] / table["sense"]
+    step = op["v_vref"] * op["v_vout"] * (1 / table["code17"] - 1 / table["code16"])
+    gain = (table["preamp1"] - table["preamp0"]) / PREAMP_STEP_V
+    if np.any(np.abs(gain) < 1):
+        raise BlockError("a comparator copy shows no preamplifier gain")
+    offset_in = -table["preamp0"] / gain
+    return {"lsb_mv": 1e3 * float(np.mean(step)),
+            "divider_sigma_mv": 1e3 * float(np.std(trimmed, ddof=1)),
+            "comparator_sigma_mv": 1e3 * float(np.std(offset_in * trimmed / op["v_vref"], ddof=1))}
+
+
+def read_rows(path, count, rows):
+    # wrdata of a sweep: one row a point, each vector as a pair of sweep value and value
+    if not path.is_file():
+        raise BlockError(f"no block result {path.name}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != rows or any(len(fields) != 2 * count for fields in lines):
+        raise BlockError(f"{path.name}: expected {rows} rows of {2 * count} fields")
+    try:
+        values = np.array([[float(field) for field in fields[1::2]] for fields in lines])
+    except ValueError:
+        raise BlockError(f"{path.name}: not a number")
+    if not np.all(np.isfinite(values)):
+        raise BlockError(f"{path.name} holds a value that is not finite")
+    return values

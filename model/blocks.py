@@ -109,7 +109,8 @@ QUIET_FROM_S = 1.0e-6
 QUIET_TO_S = 1.5e-6
 TONE_ONSET_S = 1.5e-6
 TONE_FROM_S = 2.0e-6
-TONE_TO_S = 5.0e-6
+TONE_TO_S = 4.0e-6
+MAX_STEP = "2n"
 
 
 def pumped_run(runner, iload, tone):
@@ -129,7 +130,7 @@ XCload VOUT VSS cap_cmim w=365u l=365u
 .control
 set num_threads=1
 save {' '.join(PUMPED_NODES.values())}
-tran 0.5n {stop} 0 0.5n
+tran 0.5n {stop} 0 {MAX_STEP}
 {measures}
 linearize v(VOUT) v(VDD)
 wrdata tone.dat v(VOUT) v(VDD)

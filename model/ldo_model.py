@@ -175,6 +175,8 @@ class Network:
 
 
 def regulator(p, f):
+    # Not modelled: VREF's coupling, held by the bench through 1 kohm, the bias currents'
+    # dependence on VDD, and the pump's switch resistance in series with its filter.
     s = 2j * math.pi * f
     net = Network(NODES, ["VDD"])
 
@@ -402,6 +404,8 @@ def main(argv=None):
         if args.bench == "psr":
             figures = psr_bench(runner)
         else:
+            print("noise: an estimate from block .noise at the pumped bias, because ngspice has no "
+                  "periodic noise analysis and its devices are silent in transient")
             figures = noise_bench(runner, runner.load())
     except BlockError as error:
         print(f"ldo_model: {error}", file=sys.stderr)

@@ -145,3 +145,13 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 - Seen: the first timing session after the flow stopped on three drivers without parasitics, clkload0/Y to clkload2/Y.
 - Cause: the clock tree builder adds these inverters as dummy loads on the leaves, and their outputs drive no net, so the SPEF has nothing for them.
 - Fix: flow/timing.tcl counts only the unannotated drivers that drive a net, and the script fails on any of those.
+
+## Steady bench: supply tones below 1 MHz read low
+- Seen: at tt and 2 mA the steady bench reads 38.5 dB of rejection at 100 kHz, against 50.0 dB from a single 10 mV tone at 100 kHz on the same core (sweeps/psr_10khz.sp run at 100 kHz, 2026-12-25) and 50.4 dB from the model. Its other tones below 1.5 MHz scatter between 37 and 51 dB, while the model gives a smooth 42 to 62 dB.
+- Cause: not proven. The likeliest is mixing in the pump: the 9.9, 19.9, 49.9 and 99.9 MHz supply tones each lie 100 kHz from a harmonic of the 10 MHz clock, so their products with the clock land on the 100 kHz tone, and other products land on the grid too.
+- Fix: none in the bench, because the error reads the rejection low and the row's least tone lies at 19.9 to 49.9 MHz. The model and the single-tone runs give the band below 1 MHz.
+
+## Model: feed-forward capacitor at a tenth not caught
+- Seen: the first planted fault for the model drew C_x at a tenth of its area. The model followed it (least rejection at 2 mA from 27.7 to 20.6 dB at tt and from 28.2 to 20.1 dB at fast, agreeing with its own transistor tone within 0.2 dB), but no row failed, because the model_psr row asks for 20 dB.
+- Cause: with C_x at a tenth the stage's resistive path and the smaller capacitor still cancel part of the drain's leak, so the rejection stays just above the limit.
+- Fix: none to the fault, which stays in as a listed miss. A second fault, C_x's stage-side terminal tied to VDD, turns the injection into an in-phase coupling and takes the model to 19.7 dB at tt and 19.3 dB at fast (signoff sim on a patched copy, 2026-12-25).

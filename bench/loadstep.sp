@@ -22,7 +22,7 @@ XCload VOUT VSS cap_cmim w=365u l=365u
 
 .control
 set num_threads=1
-save v(VOUT) v(xcore.vg) v(xcore.vaux)
+save v(VOUT) v(xcore.vg) v(xcore.vaux) @iload[current]
 tran 1n 10u 0 2n
 
 meas tran vout_before avg v(VOUT) from=3u to=4u
@@ -39,5 +39,11 @@ echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
 echo "load_regulation_mv = $&regulation_mv"
 echo "gate_sag_mv = $&gate_sag_mv"
+
+* WAVEFORM FOR THE DATASHEET
+linearize v(VOUT) @iload[current]
+set wr_singlescale
+set wr_vecnames
+wrdata loadstep_wave.dat v(VOUT) @iload[current]
 .endc
 .end

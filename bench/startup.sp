@@ -22,5 +22,13 @@ let t_after_ready = 1.5u
 let t_window = 0.5u
 let t_step = 5n
 .include $ROOT/bench/startup_measure.inc
+
+* WAVEFORM FOR THE DATASHEET
+* linearize fills zeros from the run's end to t_stop_max, so the end goes beside the waveform
+echo "t_end_s = $&t_end" > startup_wave_end.txt
+linearize v(VDD) v(xtop.xcore.vaux) v(VOUT) v(READY)
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.dat v(VDD) v(xtop.xcore.vaux) v(VOUT) v(READY)
 .endc
 .end

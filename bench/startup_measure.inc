@@ -38,7 +38,7 @@ if ready_in_time
   let iq_ua = (-isupply_a - vout_v / 475) * 1e6
   meas tran vaux_v avg v(xtop.xcore.vaux) from=$&t_window_start to=$&t_end
   meas tran ready_low min v(READY) from=$&t_window_start to=$&t_end
-  let ready = ready_low / vdd_v
+  let ready_fraction = ready_low / vdd_v
 
 * TRIM CODE
   meas tran code_t0 avg v(xtop.T0) from=$&t_window_start to=$&t_end
@@ -112,7 +112,7 @@ if ready_in_time
   echo "vaux_v = $&vaux_v"
   echo "trim_code = $&trim_code"
   echo "sar_code = $&sar_code"
-  echo "ready = $&ready"
+  echo "ready = $&ready_fraction"
   echo "vdd_at_search_v = $&vdd_at_search_v"
   echo "vdd_at_vdd_ok_v = $&vdd_at_vdd_ok_v"
   echo "rail_lead_us = $&rail_lead_us"

@@ -155,3 +155,8 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 - Seen: the first planted fault for the model drew C_x at a tenth of its area. The model followed it (least rejection at 2 mA from 27.7 to 20.6 dB at tt and from 28.2 to 20.1 dB at fast, agreeing with its own transistor tone within 0.2 dB), but no row failed, because the model_psr row asks for 20 dB.
 - Cause: with C_x at a tenth the stage's resistive path and the smaller capacitor still cancel part of the drain's leak, so the rejection stays just above the limit.
 - Fix: none to the fault, which stays in as a listed miss. A second fault, C_x's stage-side terminal tied to VDD, turns the injection into an in-phase coupling and takes the model to 19.7 dB at tt and 19.3 dB at fast (signoff sim on a patched copy, 2026-12-25).
+
+## Startup measures: the ready figure replaced READY's waveform
+- Seen: a wrdata of v(READY) placed after the startup bench's measures failed with "no such vector READY".
+- Cause: ngspice keeps the node READY as the vector `ready`, and startup_measure.inc set `let ready = ready_low / vdd_v` once the final window was measured, which replaced the waveform with a scalar. No measure read v(READY) after that line, so no figure was affected.
+- Fix: the vector is now ready_fraction and is still printed as `ready`. The startup bench at tt wrote the same run.log before and after the change.

@@ -167,8 +167,8 @@ The first cut and the supply feed-forward added to the architecture were read by
    * - C4
      - serious
      - Nothing measures the supply rejection from 1 to 100 kHz.
-     - Not fixed in this stage: the model and a long transistor run at 10 kHz come in the next.
-     - signoff/pending row psr_low_band.
+     - The model is still to come. One long transistor run at 10 kHz is kept outside CI (``make psr10k``).
+     - signoff/pending row psr_low_band. The 10 kHz run at tt, slow and fast, 2 mA, is recorded below.
    * - C5
      - serious
      - CI took 264 CPU minutes and 44 minutes of wall time on 8 cores.
@@ -264,3 +264,53 @@ Supply dip in the search
 ------------------------
 
 FF4's transistor case, ``make dip`` (sweeps/dip_slow.sp, the slow corner, schematic, nominal, 2026-12-25, with the logic of this commit): the supply at the source falls to 1.05 V for 1 us, 0.7 us into the MSB's settling (the pin reaches 1.036 V). VDD_OK is low for 13 clocks and RAIL_OK stays high, but the power-on reset, which releases near 1.07 V at slow, resets the logic: the first strobe comes 51 clocks (the 32-clock wait and 19) after VDD_OK returns. The search ends at code 17 with VOUT at 0.95116 V and READY high, the code that the startup bench reaches at slow without a dip (0.95126 V, signoff sim, 2026-12-24). With the dip at 1.09 V (``--at dip_v=1.09``) the reset holds, VDD_OK is low for 12 clocks, the MSB is tried three times (seven strobes in all), and the search ends at code 17, 0.95116 V and READY high. A dip under the power-on reset's release is outside the specification's supply range; restarting from it is the intended behaviour.
+
+Supply rejection at 10 kHz
+--------------------------
+
+The steady bench's lowest tone is 100 kHz. Below it the model gives the curve, and one long transistor run at 10 kHz is kept on record. ``make psr10k`` runs sweeps/psr_10khz.sp through sweeps/psr_10khz.toml, which is the steady bench's core at code 16 with the pump running, one 10 mV supply tone from 1 us and VSENSE tied to VOUT with no injection. tools/psr_tone.py reads the tone's phasors at VDD and VOUT with the steady bench's reader over exactly one period, from 2 to 102 us, and prints psr_10k_db as 20 log10 of their ratio.
+
+The runs below were made on 2026-12-25 with ``signoff sim`` at 2 mA, nominal, with ldo_pass, ldo_ea, ldo_gd and ldo_div extracted and the other blocks as schematics. Figures are as printed. The tone at VDD read 10.006, 10.002 and 10.005 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 14 14 14 20
+
+   * - Corner
+     - psr_10k_db
+     - VOUT tone (uV)
+     - VOUT mean (V)
+     - VAUX mean (V)
+     - rail_ok least (V)
+     - CPU min
+   * - tt
+     - 46.027
+     - 49.992
+     - 0.94865
+     - 2.2597
+     - 1.172
+     - 34.4
+   * - slow
+     - 47.737
+     - 41.042
+     - 0.94917
+     - 2.1838
+     - 1.1151
+     - 34.3
+   * - fast
+     - 40.174
+     - 98.071
+     - 0.94643
+     - 2.4376
+     - 1.2865
+     - 36.7
+
+The tt figure is the whole ``make psr10k`` call under /usr/bin/time (2061 s user and 5 s system, with the layout step). slow and fast ran side by side in one call (``PSR10K_CORNER=slow,fast``, 4269 s user and 9 s system for both), and each one's figure is its wall time on its own core. The three runs are in build/psr10k/tt_2e-3 and build/psr10k/slow_fast_2e-3. At every corner the VOUT tone lies within 10 degrees of opposite phase to the VDD tone.
+
+We checked the reading in three ways, all at tt and 2 mA:
+
+- The same deck with a 100 kHz tone read over 10 us (``--at tone_freq=100e3`` and the reader at 100 kHz), as a short trial before the long run: 50.043 dB with 31.475 uV at VOUT, in 240 s of CPU.
+- The same deck with no tone (``--at tone_amp=0``), read from 2 to 30 us with VAUX written too. VAUX rose from its 2.2 V start to 2.2597 V and VOUT held within 0.1 uV from 4 us on. The rest of that start-up transient adds 0.012 uV to a 10 kHz reading that begins at 2 us, and the fundamental of its 28 us window read 0.041 uV with no tone.
+- In the three long runs the VOUT bins from 20 to 50 kHz read 0.07 to 0.25 uV, read afterwards from each run's waveform with the same reader.
+
+The 0.2 mA load and a run at reltol 1e-5 were not made.

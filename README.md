@@ -133,7 +133,7 @@ The tests, which are everything CI runs (the build and layout, `signoff run` on 
 
     make check
 
-Runs kept outside CI: `make crossings` runs each block's shortest bench at the crossings of supply, temperature and passive corners (sweeps/crossings.toml), and `make dip` a supply dip during the trim search at the slow corner. Their last results are in doc/design_review.rst.
+Runs kept outside CI: `make crossings` runs each block's shortest bench at the crossings of supply, temperature and passive corners (sweeps/crossings.toml), `make dip` a supply dip during the trim search at the slow corner, and `make psr10k` the supply rejection at 10 kHz on the extracted core over one 100 us period of the tone (sweeps/psr_10khz.toml, tt and 2 mA unless PSR10K_CORNER or PSR10K_ILOAD is given, about 35 CPU minutes a corner). Their last results are in doc/design_review.rst.
 
 ## Layout of the repository
 
@@ -144,8 +144,8 @@ Runs kept outside CI: `make crossings` runs each block's shortest bench at the c
 | flow/ | the trim logic's stock OpenROAD flow: configuration, constraints, track and routing scripts, the script that runs it and times the result, and the picture renderer |
 | bench/ | ngspice decks: startup, trim, startup_slowramp (sharing power_up.inc and startup_measure.inc), steady, loadstep, comparator, bias, vdet, pump, the block benches of the drawn cells (pass_gm, ea_gain, gd_gm, div_ratio) and the core's AC design aid (core_ac), and the trim logic's two Icarus testbenches |
 | layout/ | the layout script, the finger merge of the extraction and the picture renderer |
-| sweeps/ | configurations and decks run outside CI: crossings, the supply dip, the AC design aid |
-| tools/ | gm/ID tables (gmid.py), the divider generator, the steady bench's tone analysis, the layout rule script and the logic bench's command (logic_bench.sh) |
+| sweeps/ | configurations and decks run outside CI: crossings, the supply dip, the supply rejection at 10 kHz, the AC design aid |
+| tools/ | gm/ID tables (gmid.py), the divider generator, the tone analysis of the steady bench and of the 10 kHz run (psr_tone.py), the layout rule script, the logic bench's command (logic_bench.sh) and the datasheet plots (plot_datasheet.py) |
 | tests/ | unit tests, their inputs in cases/, and the planted faults in faults/ |
 | signoff/ | the locked limits, the configurations and the pending list |
 | doc/ | design review, failure notes, wire-load estimates and the layout pictures, the trim logic's among them |

@@ -138,7 +138,7 @@ Recorded runs for the second review
 Review of the first cut and the supply feed-forward
 ---------------------------------------------------
 
-The first cut and the supply feed-forward added to the architecture were read by reviewers before this work, against the first cut's clean-clone CI run of d7a5c25. Their findings are kept here with the fix and the run or test that covers each. C4 and C6 are part of the next stage and stay in signoff/pending until then.
+The first cut and the supply feed-forward added to the architecture were read by reviewers before this work, against the first cut's clean-clone CI run of d7a5c25. Their findings are kept here with the fix and the run or test that covers each. C4 and C6 were closed in the stage that added the model and the logic's signoff benches.
 
 .. list-table::
    :header-rows: 1
@@ -167,8 +167,8 @@ The first cut and the supply feed-forward added to the architecture were read by
    * - C4
      - serious
      - Nothing measures the supply rejection from 1 to 100 kHz.
-     - The model is still to come. One long transistor run at 10 kHz is kept outside CI (``make psr10k``).
-     - signoff/pending row psr_low_band. The 10 kHz run at tt, slow and fast, 2 mA, is recorded below.
+     - The model gives the supply rejection from 1 kHz to 100 MHz at both loads, and ``make psr10k`` keeps one long transistor tone at 10 kHz on record.
+     - model bench, row model_psr; the 10 kHz runs at tt, slow and fast, 2 mA, recorded below.
    * - C5
      - serious
      - CI took 264 CPU minutes and 44 minutes of wall time on 8 cores.
@@ -177,8 +177,8 @@ The first cut and the supply feed-forward added to the architecture were read by
    * - C6
      - serious
      - The logic bench runs from the unit tests, and the pending list called it not built.
-     - The pending row now says what exists. The signoff command bench comes in the next stage.
-     - signoff/pending rows logic_bench and logic_reset.
+     - The testbench and a reset test are the signoff bench ``logic`` (tools/logic_bench.sh), and the unit test that ran the testbench is gone.
+     - rows logic_bench and logic_reset; fault trim_dip_repeat_dropped.
    * - C7
      - minor
      - ldo_startup had no wire loads, the bias bench loaded ldo_bias with stand-ins, and the startup measurement had no test.
@@ -203,7 +203,7 @@ The first cut and the supply feed-forward added to the architecture were read by
      - serious
      - A supply dip of under 16 clocks during a bit's settling lowers VOUT, the strobe sets the bit wrongly, and the search ends 14 mV or more high with READY asserted.
      - A bit whose 20 clocks saw vdd_ok low is tried again. The search restarts from code 16 only after 16 low clocks in a row, or at once when rail_ok falls. The strobe is taken in the bit's 19th clock, so a dip that the two-flop synchroniser delays is still seen.
-     - The logic bench's dip cases (tests/test_trim_logic.py); the transistor dip run at slow (`make dip`), recorded below.
+     - The logic bench's dip cases (bench/ldo_trim_tb.sv); the transistor dip run at slow (`make dip`), recorded below.
    * - FF5
      - minor
      - The bias bench omitted ldo_ff, a new load on the constant-gm reference.
@@ -314,3 +314,47 @@ We checked the reading in three ways, all at tt and 2 mA:
 - In the three long runs the VOUT bins from 20 to 50 kHz read 0.07 to 0.25 uV, read afterwards from each run's waveform with the same reader.
 
 The 0.2 mA load and a run at reltol 1e-5 were not made.
+
+Model against the transistor benches
+------------------------------------
+
+The model bench compares the model with its own transistor tone at 9.9 MHz and 2 mA, run on the same netlists in the same command. Single runs of the bench (``signoff sim signoff/ldo.toml model``, extracted blocks, 2026-12-25, commit a84d2eb) gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 18 18 18 18
+
+   * - Corner
+     - model at 9.9 MHz (dB)
+     - tone (dB)
+     - psr_err_db
+     - least, 0.2 / 2 mA (dB)
+     - phase margin, 0.2 / 2 mA (deg)
+   * - tt
+     - 29.84
+     - 30.39
+     - 0.55
+     - 35.66 / 27.70
+     - 61.8 / 65.8
+   * - slow
+     - 30.27
+     - 30.58
+     - 0.31
+     - 34.19 / 27.25
+     - 62.5 / 65.4
+   * - fast
+     - 28.72
+     - 29.41
+     - 0.70
+     - 30.54 / 28.23
+     - 59.5 / 65.0
+
+Against the steady bench at tt (CI run of f947393, same netlists), the model's rejection at 2 mA is within 1.2 dB of every tone from 1.5 to 99.9 MHz (28.14 against 28.63 dB at 19.9 MHz, 28.39 against 28.38 at 49.9 MHz, 32.03 against 32.03 at 99.9 MHz), and its loop gain within 0.2 dB and 1 degree of every injection tone at 0.2 and 2 mA (crossover 483 kHz against 480 kHz, phase margin 65.8 against 65.85 degrees at 2 mA). Below 1.5 MHz the steady tones read 2 to 22 dB lower than the model. A single 100 kHz tone on the same core reads 50.04 dB against the model's 50.41, so that gap lies in the steady bench's low tones (doc/failures.md).
+
+At 10 kHz and 2 mA the model gives 46.01, 46.83 and 44.06 dB at tt, slow and fast, against 46.03, 47.74 and 40.17 dB from the long runs above. At fast the model reads 3.9 dB high there. The model leaves out the bias currents' dependence on VDD, the likeliest missing low-frequency path, and this was not run further. The model_psr row's least figure lies above 1 MHz at every corner.
+
+The trim error budget printed by the same runs is 8.35, 8.33 and 8.45 mV at tt, slow and fast: one LSB of 2.06 to 2.08 mV, 2.11 to 2.23 mV for three sigma of the comparator's preamplifier offset referred to the output, 4.06 to 4.07 mV for three sigma of the sense tap's ratio error and 0.08 mV of load regulation. The trim bench's nine mismatch runs measured 0.9497 to 0.9516 V in the CI run of 91f1f20, inside the budget's 0.95 V +- 8.5 mV. The comparator bench's 30 samples give a sigma of 1.03 mV at the output, against 0.71 mV from the preamplifier copies alone, because the latch and its kick are not in the copies.
+
+The first planted fault for the model, C_x at a tenth of its area, moved the model's least rejection at 2 mA from 27.7 to 20.6 dB at tt and from 28.2 to 20.1 dB at fast, and the model still agreed with its tone within 0.2 dB, but no row failed. It stays in as a listed miss. The second, C_x's stage-side terminal tied to VDD, gives 19.7 dB at tt and 19.3 dB at fast, with the model within 1.5 dB of its tone (18.3 and 18.1 dB), and fails model_psr (signoff sim on patched copies, 2026-12-25).
+
+One model bench run takes about 2 CPU minutes a corner (120 to 130 s user in the runs above), most of it the tone transient. One noise run takes about 45 s.

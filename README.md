@@ -77,6 +77,25 @@ The drawn blocks each have a configuration of their own, with zero DRC errors, a
 
 The comparator sigma was also read from `signoff sim signoff/ldo.toml comparator --corner tt` on the same commit, because `signoff run` prints only the rows that fail. Rows that are not met, or not built yet, are listed in signoff/pending with their best figure and reason. Every locked row of the regulator that is built is met at every corner. The supply-rejection stretch row misses at fast and 2 mA by 0.5 dB. The model, the noise estimate, the supply rejection below 100 kHz and the datasheet are still open.
 
+## Model
+
+model/ldo_model.py is the nodal-matrix model of the regulator's small-signal circuit. It stamps the pass device (gm, gmb, gds and its capacitances), the 200 pF load, the divider with its tap-switch coupling from VDD, the error amplifier, the gate driver with its Miller C_c and R_z, ldo_ff with C_x, R_x and the blocking capacitor, and VAUX as twice the supply behind the pump's filter, and solves the matrix at each frequency for supply rejection, output impedance and the loop gain by a series source at VSENSE, as the steady bench injects. Nothing is typed in. Every run takes its parameters from block simulations at the corner in hand, made by the model itself through the corner's header and netlist (model/blocks.py), on the extracted netlists of the four drawn blocks:
+
+- a transient of the core at code 16 with the pump running from a start near the pumped point, which gives the average VAUX and, later in the same run, a 2 mV supply tone at 9.9 MHz at 2 mA, read by least squares over 2 to 4 us
+- the core's operating point at 0.2 and 2 mA with the pump replaced by a source at that VAUX, which at 2 mA agrees with the transient's VG within 0.04 mV
+- AC runs of each block biased at that point from bench sources, one copy for each driven port, whose port currents give the parameters
+- the pump filter's resistor and capacitors, copied from the netlist under test
+- 30 copies of the divider, the bias block and the comparator under the kit's mismatch models, for the trim error budget
+- block .noise of the error amplifier, divider, gate driver, ldo_ff and the bias block's outputs (bench `noise`, run at each load)
+
+The model bench prints model.psr_err_db, the difference between the model and its own transistor tone at 9.9 MHz and 2 mA (the locked row model_agreement), model.psr_min_db, the least rejection from 1 kHz to 100 MHz at 0.2 and 2 mA (the project row model_psr, at least 20 dB), the output impedance, the loop's crossover and phase margin, and the trim error budget. Above 1.5 MHz the model follows the steady bench's tones within 1 dB, and its loop gain within 0.2 dB and 1 degree. Below 1 MHz the steady bench reads lower than both the model and single-tone runs (doc/failures.md), so the band from 1 kHz to 1 MHz comes from the model, and `make psr10k` keeps a long transistor run at 10 kHz on record (doc/design_review.rst).
+
+MODEL_TABLE
+
+The noise figure is an estimate from block .noise at the pumped bias, combined through the model's transfer functions, because ngspice has no periodic noise analysis and its devices are silent in transient. It runs with ngspice's default sparse solver, since KLU breaks .noise, and it fails unless the divider's rppd segments show thermal noise in the listing. The error amplifier's input noise is the largest share.
+
+The trim error budget adds one LSB of quantization, three sigma of the comparator's offset (its preamplifier's, referred to the output through the sense tap), three sigma of the sense tap's ratio error under mismatch and the load regulation from 0.2 to 2 mA. The trim bench, which trims the whole regulator under mismatch, is the measured error beside it.
+
 ## Trim
 
 The specification's five binary-weighted trim segments are the five binary-weighted levels of the divider's tap tree. The string has 32 equal unit segments between its top and bottom resistors, and a five-level tree of NMOS switches picks one of its 32 taps for FB. Bit 4 picks between taps 16 segments apart, bit 3 between taps 8 apart, and so on down to bit 0, so each bit moves the output by its binary weight (2 mV for bit 0, 32 mV for bit 4) while every weight is a count of the same unit resistor. Built so, the trim is monotonic at every code and its steps match as well as the unit segments do, which five separately sized resistors would not give. FB_SENSE, where the trim comparator reads, sits half a segment below the code-16 tap, so the search's last decision centres the trimmed output on 0.95 V.

@@ -88,9 +88,20 @@ model/ldo_model.py is the nodal-matrix model of the regulator's small-signal cir
 - 30 copies of the divider, the bias block and the comparator under the kit's mismatch models, for the trim error budget
 - block .noise of the error amplifier, divider, gate driver, ldo_ff and the bias block's outputs (bench `noise`, run at each load)
 
-The model bench prints model.psr_err_db, the difference between the model and its own transistor tone at 9.9 MHz and 2 mA (the locked row model_agreement), model.psr_min_db, the least rejection from 1 kHz to 100 MHz at 0.2 and 2 mA (the project row model_psr, at least 20 dB), the output impedance, the loop's crossover and phase margin, and the trim error budget. Above 1.5 MHz the model follows the steady bench's tones within 1 dB, and its loop gain within 0.2 dB and 1 degree. Below 1 MHz the steady bench reads lower than both the model and single-tone runs (doc/failures.md), so the band from 1 kHz to 1 MHz comes from the model, and `make psr10k` keeps a long transistor run at 10 kHz on record (doc/design_review.rst).
+The model bench prints model.psr_err_db, the difference between the model and its own transistor tone at 9.9 MHz and 2 mA (the locked row model_agreement), model.psr_min_db, the least rejection from 1 kHz to 100 MHz at 0.2 and 2 mA (the project row model_psr, at least 20 dB), the output impedance, the loop's crossover and phase margin, and the trim error budget. Above 1.5 MHz the model follows the steady bench's tones within 1.2 dB, and its loop gain within 0.2 dB and 1 degree. Below 1 MHz the steady bench reads lower than both the model and single-tone runs (doc/failures.md), so the band from 1 kHz to 1 MHz comes from the model, and `make psr10k` keeps a long transistor run at 10 kHz on record (doc/design_review.rst).
 
-MODEL_TABLE
+| Figure (model bench) | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| model_agreement, model against its own tone at 9.9 MHz, 2 mA | at most 3 dB | 0.55 | 0.31 | 0.70 |
+| the model at 9.9 MHz / the tone, 2 mA | | 29.84 / 30.39 | 30.27 / 30.58 | 28.72 / 29.41 |
+| model_psr, least from 1 kHz to 100 MHz, 0.2 / 2 mA (project row) | at least 20 dB | 35.66 / 27.70 | 34.19 / 27.25 | 30.54 / 28.23 |
+| phase margin, 0.2 / 2 mA | | 61.8 / 65.8 | 62.5 / 65.4 | 59.5 / 65.0 |
+| output impedance at 1 kHz, 0.2 / 2 mA | | 0.256 / 0.044 ohm | 0.265 / 0.047 ohm | 0.247 / 0.043 ohm |
+| largest output impedance, 0.2 / 2 mA | | 192 / 32 ohm | 155 / 27 ohm | 241 / 39 ohm |
+| trim error budget | at most 10 mV | 8.35 | 8.33 | 8.45 |
+| noise (stretch), estimate, 10 kHz to 100 MHz, 0.2 / 2 mA | at most 100 uVrms | 136.4 / 133.2 | 112.5 / 110.2 | 164.8 / 159.5 |
+
+These figures come from `signoff sim signoff/ldo.toml model` and `noise` at each corner on commit a84d2eb (2026-12-25), on the extracted drawn blocks.
 
 The noise figure is an estimate from block .noise at the pumped bias, combined through the model's transfer functions, because ngspice has no periodic noise analysis and its devices are silent in transient. It runs with ngspice's default sparse solver, since KLU breaks .noise, and it fails unless the divider's rppd segments show thermal noise in the listing. The error amplifier's input noise is the largest share.
 
@@ -140,7 +151,7 @@ The figures were read from `signoff sim signoff/ldo.toml flow --out build/sim_fl
 
 `signoff` is the project's sign-off. The project writes no check of its own for what it judges. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Also needed: ngspice 45 with its XSPICE code models and Icarus Verilog 13 with its ngspice shim (ivlng), the IHP SG13G2 kit under $PDK_ROOT, Magic and KLayout (with its Python module, at $PYTHON_EXE), OpenROAD-flow-scripts at $FLOW_HOME with openroad, sta and yosys, Python 3 with numpy and gdstk, and GNU make.
+Also needed: ngspice 45 with its XSPICE code models and Icarus Verilog 13 with its ngspice shim (ivlng), the IHP SG13G2 kit under $PDK_ROOT, Magic and KLayout (with its Python module, at $PYTHON_EXE), OpenROAD-flow-scripts at $FLOW_HOME with openroad, sta and yosys, Python 3 with numpy and gdstk (and matplotlib for `make datasheet`, which CI does not run), and GNU make.
 
 ## Commands
 
@@ -154,11 +165,14 @@ The tests, which are everything CI runs (the build and layout, `signoff run` on 
 
 Runs kept outside CI: `make crossings` runs each block's shortest bench at the crossings of supply, temperature and passive corners (sweeps/crossings.toml), `make dip` a supply dip during the trim search at the slow corner, and `make psr10k` the supply rejection at 10 kHz on the extracted core over one 100 us period of the tone (sweeps/psr_10khz.toml, tt and 2 mA unless PSR10K_CORNER or PSR10K_ILOAD is given, about 35 CPU minutes a corner). Their last results are in doc/design_review.rst.
 
+The datasheet, doc/datasheet.md, takes its plots from `make datasheet`, which runs the model, steady, startup, loadstep and noise benches at tt under build/datasheet and draws the PNGs in doc/ with matplotlib (tools/plot_datasheet.py, about 24 CPU minutes).
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | ip/ | one subcircuit a file: ldo_pass, ldo_ea, ldo_gd, ldo_div (written by tools/gen_div.py), ldo_pump, ldo_bias, ldo_startup, ldo_vdet, ldo_cmp, ldo_ff, then ldo_core and ldo_top |
+| model/ | the nodal model (ldo_model.py) and its block runs (blocks.py), run as the model and noise benches |
 | rtl/ | the trim search (ldo_trim.sv) and its d_cosim wrapper |
 | flow/ | the trim logic's stock OpenROAD flow: configuration, constraints, track and routing scripts, the script that runs it and times the result, and the picture renderer |
 | bench/ | ngspice decks: startup, trim, startup_slowramp (sharing power_up.inc and startup_measure.inc), steady, loadstep, comparator, bias, vdet, pump, the block benches of the drawn cells (pass_gm, ea_gain, gd_gm, div_ratio) and the core's AC design aid (core_ac), and the trim logic's two Icarus testbenches |

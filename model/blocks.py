@@ -396,6 +396,16 @@ wrdata blocks_{tag}.dat {' '.join(vectors)}
 
 
 def read_complex_table(path, count):
+    table = read_table(path, count, 3)
+    frequency = table[:, 0]
+    for k in range(count):
+        if not np.allclose(table[:, 3 * k], frequency, rtol=1e-9):
+            raise BlockError(f"{path.name}: column {k} is on another frequency grid")
+    return frequency, [table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(count)]
+
+
+def read_table(path, count, width):
+    # wrdata: each vector as its scale and then one (real) or two (complex) columns
     if not path.is_file():
         raise BlockError(f"no block result {path.name}")
     rows = []
@@ -403,8 +413,8 @@ def read_complex_table(path, count):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 3 * count:
-            raise BlockError(f"{path.name}:{number}: {len(fields)} fields, expected {3 * count}")
+        if len(fields) != width * count:
+            raise BlockError(f"{path.name}:{number}: {len(fields)} fields, expected {width * count}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
@@ -414,11 +424,7 @@ def read_complex_table(path, count):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise BlockError(f"{path.name} holds a value that is not finite")
-    frequency = table[:, 0]
-    for k in range(count):
-        if not np.allclose(table[:, 3 * k], frequency, rtol=1e-9):
-            raise BlockError(f"{path.name}: column {k} is on another frequency grid")
-    return frequency, [table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(count)]
+    return table
 
 
 # BLOCK NOISE
@@ -519,24 +525,7 @@ def resistor_noise(log, instance):
 
 
 def read_real_table(path, count):
-    if not path.is_file():
-        raise BlockError(f"no block result {path.name}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 * count:
-            raise BlockError(f"{path.name}:{number}: {len(fields)} fields, expected {2 * count}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BlockError(f"{path.name}:{number}: not a number")
-    if len(rows) < 2:
-        raise BlockError(f"{path.name} holds {len(rows)} frequencies")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise BlockError(f"{path.name} holds a value that is not finite")
+    table = read_table(path, count, 2)
     return table[:, 0], [table[:, 2 * k + 1] for k in range(count)]
 
 

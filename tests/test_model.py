@@ -106,6 +106,13 @@ class Reader(unittest.TestCase):
         with self.assertRaises(BlockError):
             blocks.read_complex_table(CASES / "no_such_file.dat", 2)
 
+    def test_noise_table(self):
+        frequency, (density,) = blocks.read_real_table(CASES / "model_noise_good.dat", 1)
+        self.assertEqual(list(frequency), [1e4, 1e5])
+        self.assertEqual(list(density), [3e-7, 1e-7])
+        with self.assertRaises(BlockError):
+            blocks.read_real_table(CASES / "model_blocks_good.dat", 1)
+
     def test_operating_point_row(self):
         values = blocks.read_rows(CASES / "model_point_good.dat", 3, 1)[0]
         self.assertEqual(list(values), [0.4, 0.41, 0.39])

@@ -89,7 +89,7 @@ test: all
 # every configuration in signoff/, each to its own verdict
 signoff: all
 	@status=0; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue ;; esac; \
+	    case $$config in *.limits.toml|*.rows.toml) continue ;; esac; \
 	    signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 

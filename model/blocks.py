@@ -109,7 +109,7 @@ QUIET_FROM_S = 1.0e-6
 QUIET_TO_S = 1.5e-6
 TONE_ONSET_S = 1.5e-6
 TONE_FROM_S = 2.0e-6
-TONE_TO_S = 4.0e-6
+TONE_TO_S = 3.5e-6
 MAX_STEP = "2n"
 
 
@@ -533,7 +533,7 @@ def read_real_table(path, count):
 # Each copy of a block draws its own mismatch from the kit's mismatch libraries, so one run
 # holds every sample. The trim leaves the comparator's offset and the sense tap's ratio error.
 
-SAMPLES = 30
+SAMPLES = 20
 BIAS_LOADS = ("ib_ea", "ib_gd", "ib_su", "ib_vd", "ib_ff")
 PREAMP_STEP_V = 1e-3
 

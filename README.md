@@ -180,5 +180,5 @@ The datasheet, doc/datasheet.md, takes its plots from `make datasheet`, which ru
 | sweeps/ | configurations and decks run outside CI: crossings, the supply dip, the supply rejection at 10 kHz, the AC design aid |
 | tools/ | gm/ID tables (gmid.py), the divider generator, the tone analysis of the steady bench and of the 10 kHz run (psr_tone.py), the layout rule script, the logic bench's command (logic_bench.sh) and the datasheet plots (plot_datasheet.py) |
 | tests/ | unit tests, their inputs in cases/, and the planted faults in faults/ |
-| signoff/ | the locked limits, the configurations and the pending list |
+| signoff/ | the locked limits, the project's own rows (ldo.rows.toml), the configurations and the pending list |
 | doc/ | design review, failure notes, wire-load estimates and the layout pictures, the trim logic's among them |

@@ -86,11 +86,18 @@ test: all
 	$(PYTHON) -m unittest discover -s tests -v
 
 # SIGN-OFF
-# every configuration in signoff/, each to its own verdict
+# Every configuration in signoff/ runs to its own verdict, all at once, so that the short ones
+# and the slow-ramp runs fill the cores beside the regulator's. Each log is printed when its run ends.
 signoff: all
-	@status=0; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml|*.rows.toml) continue ;; esac; \
-	    signoff run $$config -j $(JOBS) || status=1; \
+	@status=0; runs=""; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config -j $(JOBS) > build/signoff.$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	for run in $$runs; do \
+	    wait $${run%%:*} || status=1; \
+	    cat build/signoff.$${run#*:}.log; \
 	done; exit $$status
 
 check: test signoff

@@ -63,8 +63,8 @@ Figures are from ngspice 45, read from the run folders that `signoff run` left f
 | VAUX with the driver's load (project row) | at least 2.05 V | 2.261 | 2.186 | 2.439 | pump |
 | supply_detect, rising trip (project row) | 1.10 to 1.14 V | 1.1192 | 1.1194 | 1.1191 | vdet |
 | supply_detect_mismatch, 30 samples (project row) | 1.10 to 1.14 V | 1.1149 to 1.1241 | | | vdet |
-| slow_ramp_search_supply, VDD when the search starts (project row) | at least 1.10 V | 1.145 | 1.139 | 1.154 | startup_slowramp |
-| slow_ramp_function, output after trim (project row) | 0.94 to 0.96 V | 0.9507 | 0.9512 | 0.9491 | startup_slowramp, READY high at all three |
+| slow_ramp_search_supply, VDD when the search starts (project row, signoff/ldo_slow_ramp.toml) | at least 1.10 V | 1.145 | 1.139 | 1.154 | startup_slowramp |
+| slow_ramp_function, output after trim (project row, signoff/ldo_slow_ramp.toml) | 0.94 to 0.96 V | 0.9507 | 0.9512 | 0.9491 | startup_slowramp, READY high at all three |
 
 The drawn blocks each have a configuration of their own, with zero DRC errors, an LVS match and one row on the extracted block alone (same CI run):
 
@@ -75,7 +75,7 @@ The drawn blocks each have a configuration of their own, with zero DRC errors, a
 | gd_gm at 1 kHz (ldo_gd) | at least 60 uS | 88.0 | 101.9 | 74.8 | gd_gm |
 | div_ratio at code 16 (ldo_div) | 0.4200 to 0.4221 | 0.42100 | 0.42095 | 0.42127 | div_ratio |
 
-The comparator sigma was also read from `signoff sim signoff/ldo.toml comparator --corner tt` on the same commit, because `signoff run` prints only the rows that fail. Rows that are not met, or not built yet, are listed in signoff/pending with their best figure and reason. Every locked row of the regulator that is built is met at every corner. The supply-rejection stretch row misses at fast and 2 mA by 0.5 dB. The model, the noise estimate, the supply rejection below 100 kHz and the datasheet are still open.
+Every locked row of the regulator is built and met at every corner, and so is every project row. The two stretch rows are printed and miss: supply rejection at 10 MHz by 0.5 dB at fast and 2 mA, and the noise estimate at every corner (Model, below). Rows that are not met are listed in signoff/pending with their best figure and reason, as is the planted fault that no row catches. The logic bench and reset test print 0 failures and 0 unknown outputs (Trim, below), and the flow's three rows are met (Logic layout, below).
 
 ## Model
 
@@ -143,7 +143,7 @@ The script then times the routed netlist (6_final.v) with OpenSTA and the flow's
 | flow_hold_slack, fast | at least 0 ns | 0.123 ns |
 | flow_violations | at most 0 | 0 |
 
-The figures were read from `signoff sim signoff/ldo.toml flow --out build/sim_flow` on 2026-12-25. The bench takes about 1.5 CPU minutes. The picture is made by `make flow-picture`.
+The figures are those of the same CI run. The bench takes about 1.5 CPU minutes. The picture is made by `make flow-picture`.
 
 ![ldo_trim](doc/flow_ldo_trim.png)
 
@@ -180,5 +180,5 @@ The datasheet, doc/datasheet.md, takes its plots from `make datasheet`, which ru
 | sweeps/ | configurations and decks run outside CI: crossings, the supply dip, the supply rejection at 10 kHz, the AC design aid |
 | tools/ | gm/ID tables (gmid.py), the divider generator, the tone analysis of the steady bench and of the 10 kHz run (psr_tone.py), the layout rule script, the logic bench's command (logic_bench.sh) and the datasheet plots (plot_datasheet.py) |
 | tests/ | unit tests, their inputs in cases/, and the planted faults in faults/ |
-| signoff/ | the locked limits, the project's own rows (ldo.rows.toml), the configurations and the pending list |
+| signoff/ | the locked limits, the configurations (the regulator's, the slow-ramp rows' and one for each drawn block) and the pending list |
 | doc/ | design review, failure notes, wire-load estimates and the layout pictures, the trim logic's among them |

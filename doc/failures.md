@@ -160,3 +160,8 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 - Seen: a wrdata of v(READY) placed after the startup bench's measures failed with "no such vector READY".
 - Cause: ngspice keeps the node READY as the vector `ready`, and startup_measure.inc set `let ready = ready_low / vdd_v` once the final window was measured, which replaced the waveform with a scalar. No measure read v(READY) after that line, so no figure was affected.
 - Fix: the vector is now ready_fraction and is still printed as `ready`. The startup bench at tt wrote the same run.log before and after the change.
+
+## CI over 30 minutes once the model and flow benches came in
+- Seen: the clean-clone CI run of d7d6010 (2026-12-25) took 30 min 8 s of wall time and 173.0 CPU minutes. The spec check took 1224 s, and the three slow-ramp runs started 16 minutes into it and ended last.
+- Cause: signoff starts the runs in the order of the rows, the locked rows first. The slow-ramp rows were project rows at the end of signoff/ldo.toml, so their runs, about 4.5 CPU minutes each, made the tail of the check with few other runs beside them.
+- Fix: a first try moved the project rows into a file included ahead of the lock, but signoff still started the locked rows' runs first. The slow-ramp rows now form a configuration of their own (signoff/ldo_slow_ramp.toml, with the locked corners copied), and `make signoff` runs every configuration at once, so the slow-ramp runs and the drawn blocks' checks start beside the regulator's. The model bench's tone window went from 2 to 1.5 us and its mismatch copies from 30 to 20, about 25 s less a run.

@@ -66,6 +66,59 @@ Recorded runs
 - DR5, ``bash .ci/run`` in a clean clone of main at 91f1f20 on 2026-12-25, with trapezoidal integration in the benches that run the pump (8 cores, 12 jobs): 27 min 58 s of wall time and 151.4 CPU minutes (9028 s user, 55 s system), exit code 0. The regulator's configuration ends SIGNOFF OPEN (spec check 1097 s, faults 480 s), and ldo_pass, ldo_ea, ldo_gd and ldo_div each end SIGNOFF PASS. A run held to two cores was not made.
 - DR5, ``bash .ci/run`` in a clean clone of main at f947393 on 2026-12-25 with an empty HOME, after the power-up benches were given a shared include and the layout script a shared row method: 27 min 31 s of wall time and 145.4 CPU minutes (8675 s user, 50 s system), exit code 0, with the same verdicts. Every figure in the run folders equals that of the 91f1f20 run. Sampled the same way, steady took 44.1 CPU minutes, trim 29.7 and startup 14.1.
 
+- DR5, ``bash .ci/run`` in a clean clone of main at d7d6010 on 2026-12-25, the first run with the model, noise, logic and flow benches and the two model faults: 30 min 8 s of wall time and 173.0 CPU minutes (10302 s user, 76 s system), exit code 0, ending SIGNOFF OPEN with only the listed-miss fault open. The spec check took 1224 s and the faults 483 s. The wall time was over 30 minutes because the slow-ramp runs formed the tail of the spec check (doc/failures.md).
+- DR5, a run of 32370b6, which moved the project rows ahead of the lock, was stopped after about 10 minutes, because its slow-ramp runs had still not started.
+- DR5, ``bash .ci/run`` in a clean clone of main at fadbe2a on 2026-12-25 with an empty HOME, with the slow-ramp rows in their own configuration and every configuration started at once: 27 min 8 s of wall time and 163.5 CPU minutes (9737 s user, 74 s system), exit code 0. The regulator's configuration ends SIGNOFF OPEN, with only the listed-miss fault ff_injection_cap_tenth open (spec check 1084 s, faults 496 s). ldo_slow_ramp (566 s), ldo_pass, ldo_ea, ldo_gd and ldo_div end SIGNOFF PASS. Every transistor figure equals that of the d7d6010 and f947393 runs. A run held to two cores was not made.
+
+CPU of the fadbe2a run by bench, read from /proc every 3 s in the same way, which catches 157.9 of the 163.5 minutes. Targets are those of the architecture's CPU table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 15 15
+
+   * - Runs
+     - Count
+     - CPU min
+     - Target
+   * - steady, 3 corners and 3 loads
+     - 9
+     - 43.4
+     - 50
+   * - trim, 3 corners and 3 mismatch samples
+     - 9
+     - 30.4
+     - 35
+   * - startup, 3 corners
+     - 3
+     - 14.1
+     - 18
+   * - startup_slowramp, 3 corners (ldo_slow_ramp)
+     - 3
+     - 14.2
+     - 10
+   * - loadstep 7.1, comparator 6.0, vdet 3.4, pump 1.5, bias 0.5
+     - 72
+     - 18.5
+     - 20
+   * - model 4.5, noise 3.5, flow 0.6 (and its DRC), logic
+     - 11
+     - 8.6
+     - 20
+   * - faults: flying_caps_tenth 8.1, comparator_inputs_swapped 7.2, ff_injection_cap_on_supply 4.6, ff_injection_cap_tenth 4.6, flying_caps_tenth_pump 2.0, pass_inner_ties_dropped 0.2 (trim_dip_repeat_dropped not sampled)
+     - 7
+     - 26.7
+     - 12
+   * - DRC and block benches of the drawn cells, sampled
+     -
+     - 1.0
+     - 10
+   * - whole run, /usr/bin/time
+     -
+     - 163.5
+     - 175
+
+The slow-ramp runs and the faults stay over their targets, the faults because the model's two faults rerun the model bench at every corner and the listed miss runs as well.
+
 CPU of the 91f1f20 run by bench, read from /proc every 3 s while it ran. The sampling misses short processes and those outside the run folders (DRC, LVS, extraction and the unit tests), so the rows sum to 146.5 of the 151.4 minutes. Targets are those of the architecture's CPU table.
 
 .. list-table::
@@ -357,4 +410,4 @@ The trim error budget printed by the same runs is 8.35, 8.33 and 8.45 mV at tt, 
 
 The first planted fault for the model, C_x at a tenth of its area, moved the model's least rejection at 2 mA from 27.7 to 20.6 dB at tt and from 28.2 to 20.1 dB at fast, and the model still agreed with its tone within 0.2 dB, but no row failed. It stays in as a listed miss. The second, C_x's stage-side terminal tied to VDD, gives 19.7 dB at tt and 19.3 dB at fast, with the model within 1.5 dB of its tone (18.3 and 18.1 dB), and fails model_psr (signoff sim on patched copies, 2026-12-25).
 
-One model bench run takes about 2 CPU minutes a corner (120 to 130 s user in the runs above), most of it the tone transient. One noise run takes about 45 s.
+One model bench run took about 2 CPU minutes a corner (120 to 130 s user in the runs above), most of it the tone transient, and one noise run about 45 s. With the tone window cut to 1.5 us and 20 mismatch copies (commit 32370b6), the clean-clone CI run of fadbe2a gives psr_err_db of 0.57, 0.37 and 0.64 dB (tones 30.40, 30.64 and 29.36 dB) and trim budgets of 8.29, 8.28 and 8.36 mV at tt, slow and fast. Its other model figures equal those in the table, and the model bench took 4.5 CPU minutes for its three corners.

@@ -42,7 +42,7 @@ Every block is a hand-written ngspice subcircuit on the kit's devices, the pass 
 
 ## Results
 
-Figures are from ngspice 45, read from the run folders that `signoff run` left for each configuration in signoff/ in the clean-clone CI run of commit 91f1f20 on 2026-12-25, which is recorded in doc/design_review.rst. ldo_pass, ldo_ea, ldo_gd and ldo_div are drawn, so every whole-regulator bench (startup, trim, startup_slowramp, steady, loadstep) runs their extracted netlists (capacitance only) with the other blocks as schematics. The block benches of comparator, bias, vdet and pump run schematics. The slow corner is ss, 1.14 V, -40 C and the fast corner ff, 1.32 V, 105 C, with the matching resistor and capacitor corners. Mismatch runs use the kit's mismatch models with signoff's fixed seeds.
+Figures are from ngspice 45, read from the run folders that `signoff run` left for each configuration in signoff/ in the clean-clone CI run of commit fadbe2a on 2026-12-25, which is recorded in doc/design_review.rst. The comparator's sigma is the one that signoff records in build/signoff/ldo/spec/values.csv. ldo_pass, ldo_ea, ldo_gd and ldo_div are drawn, so every whole-regulator bench (startup, trim, startup_slowramp, steady, loadstep) runs their extracted netlists (capacitance only) with the other blocks as schematics. The block benches of comparator, bias, vdet and pump run schematics. The slow corner is ss, 1.14 V, -40 C and the fast corner ff, 1.32 V, 105 C, with the matching resistor and capacitor corners. Mismatch runs use the kit's mismatch models with signoff's fixed seeds.
 
 | Row | Limit | tt | slow | fast | Bench and load |
 |---|---|---|---|---|---|
@@ -79,29 +79,29 @@ Every locked row of the regulator is built and met at every corner, and so is ev
 
 ## Model
 
-model/ldo_model.py is the nodal-matrix model of the regulator's small-signal circuit. It stamps the pass device (gm, gmb, gds and its capacitances), the 200 pF load, the divider with its tap-switch coupling from VDD, the error amplifier, the gate driver with its Miller C_c and R_z, ldo_ff with C_x, R_x and the blocking capacitor, and VAUX as twice the supply behind the pump's filter, and solves the matrix at each frequency for supply rejection, output impedance and the loop gain by a series source at VSENSE, as the steady bench injects. Nothing is typed in. Every run takes its parameters from block simulations at the corner in hand, made by the model itself through the corner's header and netlist (model/blocks.py), on the extracted netlists of the four drawn blocks:
+model/ldo_model.py is the nodal-matrix model of the regulator's small-signal circuit. It stamps the pass device (gm, gmb, gds and its capacitances), the 200 pF load, the divider with its tap-switch coupling from VDD, the error amplifier, the gate driver with its Miller C_c and R_z, ldo_ff with C_x, R_x and the blocking capacitor, and VAUX as twice the supply behind the pump's filter, and solves the matrix at each frequency for supply rejection, output impedance and the loop gain by a series source at VSENSE, as the steady bench injects. No parameter is typed in. Every run takes them from block simulations at the corner in hand, made by the model itself through the corner's header and netlist (model/blocks.py), on the extracted netlists of the four drawn blocks:
 
-- a transient of the core at code 16 with the pump running from a start near the pumped point, which gives the average VAUX and, later in the same run, a 2 mV supply tone at 9.9 MHz at 2 mA, read by least squares over 2 to 4 us
+- a transient of the core at code 16 with the pump running from a start near the pumped point, which gives the average VAUX and, later in the same run, a 2 mV supply tone at 9.9 MHz at 2 mA, read by least squares over 2 to 3.5 us
 - the core's operating point at 0.2 and 2 mA with the pump replaced by a source at that VAUX, which at 2 mA agrees with the transient's VG within 0.04 mV
 - AC runs of each block biased at that point from bench sources, one copy for each driven port, whose port currents give the parameters
 - the pump filter's resistor and capacitors, copied from the netlist under test
-- 30 copies of the divider, the bias block and the comparator under the kit's mismatch models, for the trim error budget
+- 20 copies of the divider, the bias block and the comparator under the kit's mismatch models, for the trim error budget
 - block .noise of the error amplifier, divider, gate driver, ldo_ff and the bias block's outputs (bench `noise`, run at each load)
 
 The model bench prints model.psr_err_db, the difference between the model and its own transistor tone at 9.9 MHz and 2 mA (the locked row model_agreement), model.psr_min_db, the least rejection from 1 kHz to 100 MHz at 0.2 and 2 mA (the project row model_psr, at least 20 dB), the output impedance, the loop's crossover and phase margin, and the trim error budget. Above 1.5 MHz the model follows the steady bench's tones within 1.2 dB, and its loop gain within 0.2 dB and 1 degree. Below 1 MHz the steady bench reads lower than both the model and single-tone runs (doc/failures.md), so the band from 1 kHz to 1 MHz comes from the model, and `make psr10k` keeps a long transistor run at 10 kHz on record (doc/design_review.rst).
 
 | Figure (model bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| model_agreement, model against its own tone at 9.9 MHz, 2 mA | at most 3 dB | 0.55 | 0.31 | 0.70 |
-| the model at 9.9 MHz / the tone, 2 mA | | 29.84 / 30.39 | 30.27 / 30.58 | 28.72 / 29.41 |
+| model_agreement, model against its own tone at 9.9 MHz, 2 mA | at most 3 dB | 0.57 | 0.37 | 0.64 |
+| the model at 9.9 MHz / the tone, 2 mA | | 29.84 / 30.40 | 30.27 / 30.64 | 28.72 / 29.36 |
 | model_psr, least from 1 kHz to 100 MHz, 0.2 / 2 mA (project row) | at least 20 dB | 35.66 / 27.70 | 34.19 / 27.25 | 30.54 / 28.23 |
 | phase margin, 0.2 / 2 mA | | 61.8 / 65.8 | 62.5 / 65.4 | 59.5 / 65.0 |
 | output impedance at 1 kHz, 0.2 / 2 mA | | 0.256 / 0.044 ohm | 0.265 / 0.047 ohm | 0.247 / 0.043 ohm |
 | largest output impedance, 0.2 / 2 mA | | 192 / 32 ohm | 155 / 27 ohm | 241 / 39 ohm |
-| trim error budget | at most 10 mV | 8.35 | 8.33 | 8.45 |
+| trim error budget | at most 10 mV | 8.29 | 8.28 | 8.36 |
 | noise (stretch), estimate, 10 kHz to 100 MHz, 0.2 / 2 mA | at most 100 uVrms | 136.4 / 133.2 | 112.5 / 110.2 | 164.8 / 159.5 |
 
-These figures come from `signoff sim signoff/ldo.toml model` and `noise` at each corner on commit a84d2eb (2026-12-25), on the extracted drawn blocks.
+These figures come from the model and noise benches of the same CI run, on the extracted drawn blocks.
 
 The noise figure is an estimate from block .noise at the pumped bias, combined through the model's transfer functions, because ngspice has no periodic noise analysis and its devices are silent in transient. It runs with ngspice's default sparse solver, since KLU breaks .noise, and it fails unless the divider's rppd segments show thermal noise in the listing. The error amplifier's input noise is the largest share.
 

@@ -2,9 +2,10 @@ PYTHON ?= python3
 
 .PHONY: all logic gmid layout pictures flow flow-picture crossings dip psr10k datasheet test signoff check clean
 
-# the long runs come in groups (trim 9, steady 9, startup and slow ramp 3 each) of 4 to 9
-# CPU minutes each; 12 jobs keep 8 cores busy while a group drains
-JOBS ?= 12
+# The long runs come in groups (trim 9, steady 9, startup and slow ramp 3 each) of 4 to 9
+# CPU minutes each. One and a half jobs a core (12 on 8 cores) keep the cores busy while a group
+# drains, and on 2 cores keep each run well inside its bench's time-out.
+JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 all: logic gmid layout
 

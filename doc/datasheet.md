@@ -95,7 +95,7 @@ VDD ramps in 10 us. The start-up block precharges VAUX and holds the pass gate, 
 
 ![Supply rejection](datasheet_psr.png)
 
-The curves are the model at tt, and the points are the steady bench's transistor tones and the model bench's own tone at 9.9 MHz. Above 1.5 MHz the two agree within about 1 dB. Below 1 MHz the steady bench's tones read low because the pump mixes its high tones down onto that part of the grid, and single-tone runs agree with the model there (46.0 dB at 10 kHz and 50.0 dB at 100 kHz at tt and 2 mA). At 2 mA the least rejection lies between 15 and 32 MHz, where the feed-forward's injection lags the drain's leak.
+The curves are the model at tt, and the points are the steady bench's transistor tones and the model bench's own tone at 9.9 MHz. Above 1.5 MHz the two agree within 1.2 dB at 2 mA. Below 1 MHz the steady bench's tones read low because the pump mixes its high tones down onto that part of the grid, and single-tone runs agree with the model there (46.0 dB at 10 kHz and 50.0 dB at 100 kHz at tt and 2 mA). At 2 mA the least rejection lies between 15 and 32 MHz, where the feed-forward's injection lags the drain's leak.
 
 ![Loop gain](datasheet_loop.png)
 

@@ -70,6 +70,8 @@ Recorded runs
 - DR5, a run of 32370b6, which moved the project rows ahead of the lock, was stopped after about 10 minutes, because its slow-ramp runs had still not started.
 - DR5, ``bash .ci/run`` in a clean clone of main at fadbe2a on 2026-12-25 with an empty HOME, with the slow-ramp rows in their own configuration and every configuration started at once: 27 min 8 s of wall time and 163.5 CPU minutes (9737 s user, 74 s system), exit code 0. The regulator's configuration ends SIGNOFF OPEN, with only the listed-miss fault ff_injection_cap_tenth open (spec check 1084 s, faults 496 s). ldo_slow_ramp (566 s), ldo_pass, ldo_ea, ldo_gd and ldo_div end SIGNOFF PASS. Every transistor figure equals that of the d7d6010 and f947393 runs. A run held to two cores was not made.
 
+- DR5, the run held to two cores: ``bash .ci/run`` in a clean clone of main at 69e91d0 (fadbe2a with the sign-off job count taken from the cores, 3 jobs here) on 2026-12-25 with an empty HOME, started under ``taskset -c 0,1``: 1 h 16 min 40 s of wall time and 150.3 CPU minutes (8946 s user, 69 s system), exit code 0, with the same verdicts. The regulator's spec check took 3752 s and its faults 785 s, and ldo_slow_ramp 1090 s beside it. Every figure equals that of the fadbe2a run on 8 cores.
+
 CPU of the fadbe2a run by bench, read from /proc every 3 s in the same way, which catches 157.9 of the 163.5 minutes. Targets are those of the architecture's CPU table.
 
 .. list-table::

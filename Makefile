@@ -42,10 +42,7 @@ pictures: layout
 # the stock OpenROAD flow under build/flow, then its own timing and violation count
 FLOW_GDS = build/flow/results/ihp-sg13g2/ldo_trim/base/6_final.gds
 
-flow:
-	$(PYTHON) flow/flow.py
-
-$(FLOW_GDS):
+flow $(FLOW_GDS):
 	$(PYTHON) flow/flow.py
 
 # doc/flow_ldo_trim.png is generated from the flow's final GDS, rendered by KLayout

@@ -255,8 +255,7 @@ def frequency_grid():
     return np.sort(np.append(grid, blocks.TONE_HZ))
 
 
-def phase_margin(p, grid):
-    gain = np.array([loop_gain(p, f) for f in grid])
+def phase_margin(p, grid, gain):
     magnitude = np.abs(gain)
     crossings = [k for k in range(len(grid) - 1) if magnitude[k] >= 1 > magnitude[k + 1]]
     if len(crossings) != 1:
@@ -353,8 +352,8 @@ def psr_bench(runner):
         print(f"parameters at {tag}: " + ", ".join(f"{name} {value:.4g}" for name, value in p.items()))
         psr = np.array([supply_rejection_db(p, f) for f in grid])
         zout = np.array([output_impedance(p, f) for f in grid])
-        crossover, margin = phase_margin(p, grid)
         gain = np.array([loop_gain(p, f) for f in grid])
+        crossover, margin = phase_margin(p, grid, gain)
         curves[f"psr_{tag}_db"] = psr
         curves[f"zout_{tag}_ohm"] = zout
         curves[f"loop_{tag}_db"] = 20 * np.log10(np.abs(gain))

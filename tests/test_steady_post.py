@@ -11,11 +11,11 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import steady_post  # noqa: E402
 
-SUPPLY = [100e3, 1.1e6, 9.9e6, 49.9e6]
+SUPPLY = [100e3, 1.1e6, 10.2e6, 48.3e6]
 INJECT = [200e3, 400e3, 800e3, 1.8e6]
 STEP = 0.5e-9
 TONE_START = 2e-6
-WINDOW_START = 3e-6
+WINDOW_START = 4e-6
 
 
 def loop_gain(f, crossover=0.5e6, pole=1.5e6):
@@ -60,12 +60,12 @@ def write_case(path, rejection_db, sign=1.0, supply_amp=2e-3, length=10e-6, gain
             handle.write(f" {time[k]:.9e} {vout[k]:.12e} {time[k]:.9e} {vsense[k]:.12e} {time[k]:.9e} {vdd[k]:.12e}\n")
 
 
-def run(path, window=None, at=None):
+def run(path, window=None, at=None, supply=SUPPLY):
     if window is None:
         window = path + ".window"
         if not os.path.exists(window):
             write_window(window)
-    args = ["--data", path, "--window", window, "--supply", ",".join(str(f) for f in SUPPLY),
+    args = ["--data", path, "--window", window, "--supply", ",".join(str(f) for f in supply),
             "--inject", ",".join(str(f) for f in INJECT)]
     if at is not None:
         args += ["--at", str(at)]
@@ -187,6 +187,20 @@ class SteadyPostTest(unittest.TestCase):
         self.assertNotEqual(code, 0)
         self.assertIn("not among the supply tones", err)
         self.assertNotIn("psr_10meg_db", figures)
+
+    def test_tones_sharing_an_offset_fail(self):
+        # 100 kHz and 9.9 MHz both lie 100 kHz from a harmonic of the 10 MHz clock
+        write_case(self.path("plan.dat"), [40, 22, 26, 30])
+        code, figures, err = run(self.path("plan.dat"), supply=[100e3, 1.1e6, 9.9e6, 48.3e6], at=9.9e6)
+        self.assertNotEqual(code, 0)
+        self.assertIn("mixes each onto the other", err)
+        self.assertNotIn("psr_min_db", figures)
+
+    def test_tone_on_a_harmonic_fails(self):
+        write_case(self.path("harmonic.dat"), [40, 22, 26, 30])
+        code, figures, err = run(self.path("harmonic.dat"), supply=[100e3, 1.1e6, 10.2e6, 50e6])
+        self.assertNotEqual(code, 0)
+        self.assertIn("on a clock harmonic", err)
 
     def test_short_run_fails(self):
         write_case(self.path("short.dat"), [40, 22, 26, 30])

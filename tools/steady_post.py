@@ -40,8 +40,9 @@ def read_wrdata(path, columns):
 
 
 WINDOW_KEYS = ("tone_start_s", "window_start_s", "window_length_s", "supply_tones")
-SETTLE_MIN_S = 0.5e-6          # loop transients after the tone onset, about five loop time constants
+SETTLE_MIN_S = 2e-6            # six closed-loop time constants at a 0.48 MHz crossover
 TONE_PRESENT_V = 0.5e-3        # a supply tone is 2 mV at VDD when present
+TONE_RESOLUTION_HZ = 1e3
 
 
 def read_window(path):
@@ -88,6 +89,20 @@ def phasors(time, signal, start, length, frequencies):
     return np.array([2.0 / len(t) * np.sum(x * np.exp(-2j * math.pi * f * t)) for f in frequencies])
 
 
+def check_tone_plan(tones, clock):
+    # The pump mixes each tone with every clock harmonic, so two tones at the same distance
+    # from their nearest harmonics would each land on the other.
+    offsets = {}
+    for f in tones:
+        offset = round(abs(f - clock * round(f / clock)) / TONE_RESOLUTION_HZ)
+        if offset == 0:
+            raise DataError(f"supply tone {f:g} Hz sits on a clock harmonic")
+        if offset in offsets:
+            raise DataError(f"supply tones {offsets[offset]:g} and {f:g} Hz lie {offset * TONE_RESOLUTION_HZ:g} Hz "
+                            f"from a clock harmonic, so the pump mixes each onto the other")
+        offsets[offset] = f
+
+
 def supply_rejection(vdd, vout):
     return 20 * np.log10(np.abs(vdd) / np.abs(vout))
 
@@ -129,12 +144,14 @@ def main(argv=None):
     parser.add_argument("--window", default=os.path.join(folder, "steady_window.txt"))
     parser.add_argument("--supply", type=frequency_list, required=True)
     parser.add_argument("--inject", type=frequency_list, required=True)
-    parser.add_argument("--at", type=float, default=9.9e6, help="tone reported as psr_10meg_db")
+    parser.add_argument("--at", type=float, default=10.2e6, help="tone reported as psr_10meg_db")
+    parser.add_argument("--clock", type=float, default=10e6)
     args = parser.parse_args(argv)
 
     try:
         if args.at not in args.supply:
             raise DataError(f"{args.at:g} Hz is not among the supply tones")
+        check_tone_plan(args.supply, args.clock)
         window = read_window(args.window)
         start = window["window_start_s"]
         length = window["window_length_s"]

@@ -63,6 +63,14 @@ if ready_in_time
   meas tran t_rail when v(xtop.RAIL_OK)=$&half rise=1
   let rail_lead_us = (t_vdd_ok - t_rail) * 1e6
 
+* SEARCH ERROR IN CODES
+* A code moves VOUT by 2.05 mV (one segment over the 23.1 kohm under the code-16 tap).
+* FB_SENSE sits half a segment under that tap, so the search should end on the code
+* nearest 0.95 V, and the count of steps from code 16 is rounded, not truncated.
+  let lsb_mv = 2.05
+  let code_called = 16 + floor(-pretrim_err_mv / lsb_mv + 0.5)
+  let code_error = floor(trim_code + 0.5) - code_called
+
 * SAR DECISIONS
 * Comparator output at each strobe's fall, which its SR latch holds for the logic.
   let sar_code = 0
@@ -93,6 +101,7 @@ if ready_in_time
   let vgs = v(xtop.xcore.vg) - v(VOUT)
   let headroom = v(xtop.xcore.vaux) - v(xtop.xcore.vg)
   meas tran vgs_max_v max vgs from=0 to=$&t_end
+  meas tran vout_peak_v max v(VOUT) from=0 to=$&t_end
   meas tran headroom_min_v min headroom from=$&t_rail to=$&t_end
 
 * FIGURES
@@ -112,6 +121,8 @@ if ready_in_time
   echo "vaux_v = $&vaux_v"
   echo "trim_code = $&trim_code"
   echo "sar_code = $&sar_code"
+  echo "code_error = $&code_error"
+  echo "vout_peak_v = $&vout_peak_v"
   echo "ready = $&ready_fraction"
   echo "vdd_at_search_v = $&vdd_at_search_v"
   echo "vdd_at_vdd_ok_v = $&vdd_at_vdd_ok_v"

@@ -17,7 +17,7 @@ FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 ERROR = re.compile(r"^\s*error|failed!|no such vector|not available", re.IGNORECASE | re.MULTILINE)
 NAMES = ["vout_v", "iload_ma", "iq_ua", "pretrim_err_mv", "t_trimmed_us", "t_ready_us",
          "vgs_max_v", "headroom_min_v", "vaux_v", "trim_code", "sar_code", "ready",
-         "vdd_at_search_v", "vdd_at_vdd_ok_v", "rail_lead_us"] + [
+         "vdd_at_search_v", "vdd_at_vdd_ok_v", "rail_lead_us", "code_error", "vout_peak_v"] + [
          f"sar_decision_{k}" for k in range(1, 6)]
 
 
@@ -108,6 +108,14 @@ class StartupMeasure(unittest.TestCase):
         self.assertEqual(self.figures["sar_code"], 13)
         self.assertAlmostEqual(self.figures["trim_code"], 13, delta=0.1)
 
+    def test_code_error(self):
+        # -12.5 mV before trim calls for 16 + round(12.5 / 2.05) = 22, and the search ended on 13
+        self.assertEqual(self.figures["code_error"], -9)
+
+    def test_output_peak(self):
+        # 0.97 V between the first strobe and the band entry, the highest point of the run
+        self.assertAlmostEqual(self.figures["vout_peak_v"], 0.97, delta=1e-4)
+
     def test_gate_source_and_headroom(self):
         # the headroom minimum before RAIL_OK (0.07 V at 5 us) is outside the window
         self.assertAlmostEqual(self.figures["vgs_max_v"], 0.83, delta=1e-3)
@@ -124,6 +132,20 @@ class TrimmedTime(unittest.TestCase):
         figures, _ = measure(t_ready="23u", t_band="21u")
         expected = (23e-6 + READY_DELAY - RAMP_END) * 1e6
         self.assertAlmostEqual(figures["t_trimmed_us"], expected, delta=2e-3)
+
+
+class CodeError(unittest.TestCase):
+
+    def test_rounded_to_the_nearest_code(self):
+        # -7.5 mV is 3.66 codes: the nearest code is 20, where a truncated count gives 19
+        figures, _ = measure(replace=[("13.501u 0.9375 14.9u 0.9375", "13.501u 0.9425 14.9u 0.9425")])
+        self.assertAlmostEqual(figures["pretrim_err_mv"], -7.5, delta=0.05)
+        self.assertEqual(figures["code_error"], 13 - 20)
+
+    def test_output_high_before_trim(self):
+        # +7.5 mV calls for code 12, one under the 13 that the search kept
+        figures, _ = measure(replace=[("13.501u 0.9375 14.9u 0.9375", "13.501u 0.9575 14.9u 0.9575")])
+        self.assertEqual(figures["code_error"], 1)
 
 
 class Failures(unittest.TestCase):

@@ -9,8 +9,9 @@ Vsupply vsrc VSS pwl(0 0 10u {vdd})
 .include $ROOT/bench/power_up.inc
 .control
 set num_threads=1
-* the logic's XSPICE devices cut trtol to 1 unless xtrtol is set, which doubles the run time
-set xtrtol=7
+* The logic's XSPICE devices cut trtol to 1 unless xtrtol is set. 14 gives the figures of 7
+* in a quarter less time, and 28 stopped on the pump's isolbox junction.
+set xtrtol=14
 
 * RUN AND WINDOWS
 * CMP_EN falling at READY kicks VOUT up by about 3 mV for 1 us, so the final window

@@ -4,13 +4,13 @@ LDO power-up and trim on a slow supply ramp, run until 1.5 us after READY
 
 * SUPPLY RAMP
 * The slow segment rises (vdd - 1.0 V) in 30 us, 4.7 to 10.7 mV/us, the slope of a full
-* ramp of 240 to 120 us. It starts 8 us below the supply detector's 1.120 V trip, so
-* RAIL_OK is up well before VDD_OK and the search runs on that slope. The knee is
-* reached in 1 us, because bias, reset and pump start-up are judged in the startup
-* and trim benches.
+* ramp of 240 to 120 us. It starts 4 us below the supply detector's 1.120 V trip, so
+* RAIL_OK, which rises about 2.2 us after the knee, is up before VDD_OK and the search
+* runs on that slope. The knee is reached in 1 us, because bias, reset and pump start-up
+* are judged in the startup and trim benches.
 .param slope={(vdd - 1.0) / 30u}
 .param t_knee=1u
-.param t_lead=8u
+.param t_lead=4u
 .param v_knee={1.12 - slope * t_lead}
 .param t_top={t_knee + (vdd - v_knee) / slope}
 .csparam vdd_corner={vdd}
@@ -20,8 +20,9 @@ Vsupply vsrc VSS pwl(0 0 {t_knee} {v_knee} {t_top} {vdd})
 .include $ROOT/bench/power_up.inc
 .control
 set num_threads=1
-* the logic's XSPICE devices cut trtol to 1 unless xtrtol is set, which doubles the run time
-set xtrtol=7
+* The logic's XSPICE devices cut trtol to 1 unless xtrtol is set. 14 gives the figures of 7
+* in a quarter less time, and 28 stopped on the pump's isolbox junction.
+set xtrtol=14
 
 * RUN AND WINDOWS
 * CMP_EN falling at READY kicks VOUT up by about 3 mV for 1 us, so the final window

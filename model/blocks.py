@@ -16,8 +16,19 @@ FAILURE = re.compile(r"^(error|.*\berror\b:|.*timestep too small|.*simulation\(s
                      re.IGNORECASE | re.MULTILINE)
 
 CLOCK_HZ = 10e6
-TONE_HZ = 9.9e6
 TONE_V = 2e-3
+TONE_FROM_S = 2.0e-6
+TONE_TO_S = 3.5e-6
+
+# SUPPLY TONES OF THE PUMPED RUN
+# Each tone's offset from its nearest clock harmonic (for a tone under 5 MHz, the tone itself) must
+# differ from every other tone's offset, so that no tone's product with a clock harmonic lands on
+# another tone, and so no two tones sum or differ to a harmonic. No offset may be zero or half the
+# clock, where a tone's product lands on itself. The offsets are 2.0, 0.1 and 4.67 MHz.
+# The 2 and 25.3 MHz tones hold 3 and 38 whole periods of the 1.5 us read window, as the clock holds 15;
+# 9.9 MHz does not, and the least-squares reader separates it from the 10 MHz harmonic beside it.
+TONE_HZ = 9.9e6
+TONES_HZ = {"2m": 3 / (TONE_TO_S - TONE_FROM_S), "10meg": TONE_HZ, "25m": 38 / (TONE_TO_S - TONE_FROM_S)}
 
 
 class BlockError(Exception):
@@ -92,7 +103,7 @@ class Runner:
 BENCH_SOURCES = """
 * SUPPLY, REFERENCE AND CLOCK
 Vsupply vsrc VSS {{vdd}}
-Vtone vsrc vt sin(0 {amplitude} {tone} {onset})
+{tones}
 Rsupply vt vl 1
 Lsupply vl VDD 1n
 Vground VSS 0 0
@@ -108,14 +119,28 @@ PUMPED_NODES = {"vout": "v(VOUT)", "vdd": "v(VDD)", "vaux": "v(xcore.vaux)", "vg
 QUIET_FROM_S = 1.0e-6
 QUIET_TO_S = 1.5e-6
 TONE_ONSET_S = 1.5e-6
-TONE_FROM_S = 2.0e-6
-TONE_TO_S = 3.5e-6
 MAX_STEP = "2n"
 
 
+def tone_sources(amplitude):
+    # one source a tone in series between the supply and its 1 ohm
+    nodes = ["vsrc"] + [f"vt{k}" for k in range(1, len(TONES_HZ))] + ["vt"]
+    return "\n".join(f"Vtone_{name} {nodes[k]} {nodes[k + 1]} sin(0 {amplitude} {frequency:.12g} {TONE_ONSET_S})"
+                     for k, (name, frequency) in enumerate(TONES_HZ.items()))
+
+
+def tones_apart(tones, clock):
+    offsets = [abs(f - clock * round(f / clock)) for f in tones]
+    margin = 1e-6 * clock
+    return (all(margin < offset < clock / 2 - margin for offset in offsets)
+            and all(abs(a - b) > margin for k, a in enumerate(offsets) for b in offsets[k + 1:]))
+
+
 def pumped_run(runner, iload, tone):
+    if not tones_apart(TONES_HZ.values(), CLOCK_HZ):
+        raise BlockError("two supply tones share an offset from the clock harmonics")
     stop = TONE_TO_S if tone else QUIET_TO_S
-    sources = BENCH_SOURCES.format(amplitude=TONE_V if tone else 0, tone=TONE_HZ, onset=TONE_ONSET_S)
+    sources = BENCH_SOURCES.format(tones=tone_sources(TONE_V if tone else 0))
     measures = "\n".join(f"meas tran {name}_v avg {node} from={QUIET_FROM_S} to={QUIET_TO_S}\n"
                          f"echo \"{name}_v = $&{name}_v\"" for name, node in PUMPED_NODES.items())
     body = f""".include {runner.root}/ip/ldo_core.sp
@@ -132,8 +157,8 @@ set num_threads=1
 save {' '.join(PUMPED_NODES.values())}
 tran 0.5n {stop} 0 {MAX_STEP}
 {measures}
-linearize v(VOUT) v(VDD)
-wrdata tone.dat v(VOUT) v(VDD)
+linearize v(VOUT) v(VDD) v(xcore.vaux)
+wrdata tone.dat v(VOUT) v(VDD) v(xcore.vaux)
 .endc"""
     log = runner.run("pumped" + ("_tone" if tone else ""), "Pumped LDO core at code 16", body)
     point = read_figures(log, [f"{name}_v" for name in PUMPED_NODES])
@@ -141,35 +166,45 @@ wrdata tone.dat v(VOUT) v(VDD)
     if point["rail_ok"] < 0.5 * runner.vdd:
         raise BlockError(f"rail_ok low at the pumped point ({point['rail_ok']:.3f} V)")
     if tone:
-        try:
-            time, (vout, vdd) = read_wrdata(runner.folder / "tone.dat", 2)
-        except DataError as error:
-            raise BlockError(str(error))
-        point["tone_psr_db"] = tone_rejection(time, vdd, vout, TONE_FROM_S, TONE_TO_S, TONE_HZ)
+        point.update(read_tones(runner.folder / "tone.dat"))
     return point
+
+
+def read_tones(path):
+    try:
+        time, (vout, vdd, vaux) = read_wrdata(path, 3)
+    except DataError as error:
+        raise BlockError(str(error))
+    supply, output, aux = (tone_phasors(time, signal, TONE_FROM_S, TONE_TO_S, list(TONES_HZ.values()))
+                           for signal in (vdd, vout, vaux))
+    figures = {}
+    for (name, frequency), at_vdd, at_vout, at_vaux in zip(TONES_HZ.items(), supply, output, aux):
+        if abs(at_vdd) < 0.5 * TONE_V:
+            raise BlockError(f"the {frequency:g} Hz tone is missing at VDD")
+        figures[f"tone_{name}"] = rejection_db(at_vdd, at_vout)
+        figures[f"aux_{name}"] = at_vaux / at_vdd
+    return figures
+
+
+def rejection_db(supply, output):
+    if output == 0:
+        raise BlockError("a supply tone reads exactly zero at VOUT")
+    return 20 * math.log10(abs(supply) / abs(output))
 
 
 def tone_phasors(time, signal, start, stop, frequencies):
     # least squares over the window with a slow drift and the pump's harmonics, so that
-    # the window need not hold whole periods of the tone and the clock together
+    # the window need not hold whole periods of every tone and the clock together
     inside = (time >= start) & (time <= stop)
     t = time[inside] - start
     if len(t) < 100:
         raise BlockError(f"{len(t)} samples in the tone window")
+    harmonics = [k * CLOCK_HZ for k in range(1, 5)]
     columns = [np.ones_like(t), t / (stop - start)]
-    for f in frequencies:
+    for f in list(frequencies) + harmonics:
         columns += [np.cos(2 * math.pi * f * t), np.sin(2 * math.pi * f * t)]
     fit, *_ = np.linalg.lstsq(np.array(columns).T, signal[inside], rcond=None)
     return [complex(fit[2 + 2 * k], -fit[3 + 2 * k]) for k in range(len(frequencies))]
-
-
-def tone_rejection(time, vdd, vout, start, stop, tone):
-    frequencies = [tone] + [k * CLOCK_HZ for k in range(1, 5)]
-    supply = tone_phasors(time, vdd, start, stop, frequencies)[0]
-    output = tone_phasors(time, vout, start, stop, frequencies)[0]
-    if abs(supply) < 0.5 * TONE_V:
-        raise BlockError(f"the {tone:g} Hz tone is missing at VDD")
-    return 20 * math.log10(abs(supply) / abs(output))
 
 
 # CORE AT DC
@@ -267,13 +302,15 @@ echo "i_aux = $&i(vaux)"
 # Each block is biased from bench sources at the operating point, with a copy for each
 # port that is driven. The currents into the ports give the columns of its admittance
 # matrix, and the feed-forward's inner nets give its stage gain and branch currents.
+# In the copy driven from the supply, a block draws its bias current from its own copy of
+# ldo_bias on that supply, because the bias block's outputs move with VDD.
 
 AC_GRID = "dec 20 1k 100meg"
 
 
 class Block:
 
-    def __init__(self, name, cell, ports, driven, measured, probes=(), load=""):
+    def __init__(self, name, cell, ports, driven, measured, probes=(), load="", bias=None, follow=()):
         self.name = name
         self.load = load            # next stage, formatted with the copy's nodes
         self.cell = cell
@@ -281,21 +318,32 @@ class Block:
         self.driven = driven
         self.measured = measured
         self.probes = probes        # inner nets read in every copy
+        self.bias = bias            # (port, bias output) fed from ldo_bias in the "vdd" copy
+        self.follow = follow        # ports at VDD level that carry the supply's tone there (RAIL_OK)
 
     def deck(self, op):
         lines = [f"* {self.name.upper()}"]
         for drive in self.driven:
             nodes = {}
+            supplied = drive == "vdd" and self.bias is not None
+            if supplied:
+                supply = f"{self.name}_vdd_supply"
+                lines.append(f"V{supply} {supply} VSS dc {op_value(op, 'VDD'):.6g} ac 1")
+                lines.append(bias_copy(op, supply, f"{self.name}_vdd", *self.bias))
             for port, source in self.ports:
                 node = f"{self.name}_{drive}_{port}".lower()
-                if source == "gnd":
+                if supplied and port == "vdd":
+                    node = supply
+                elif supplied and port == self.bias[0]:
+                    pass
+                elif source == "gnd":
                     node = "VSS"
                 elif source.startswith("c:"):
                     lines.append(f"C{node} {node} VSS {source[2:]}")
                 elif source.startswith("="):
                     node = nodes[source[1:]]
                 elif source.startswith("v:"):
-                    ac = " ac 1" if port == drive else ""
+                    ac = " ac 1" if port == drive or (supplied and port in self.follow) else ""
                     lines.append(f"V{node} {node} VSS dc {op_value(op, source[2:]):.6g}{ac}")
                 elif source.startswith("i:"):
                     ac = " ac 1" if port == drive else ""
@@ -316,6 +364,22 @@ class Block:
         return names
 
 
+BIAS_OUTPUTS = ("ib_ea", "ib_cmp", "ib_gd", "ib_su", "ib_vd", "ib_ff")
+
+
+def bias_copy(op, supply, copy, port, output):
+    # ldo_bias on the copy's supply, one output into the block's port, the rest held at their points
+    lines = []
+    nodes = []
+    for net in BIAS_OUTPUTS:
+        if net == output:
+            nodes.append(f"{copy}_{port}")
+        else:
+            nodes.append(f"{copy}_bias_{net}")
+            lines.append(f"V{copy}_bias_{net} {copy}_bias_{net} VSS dc {op_value(op, net):.6g}")
+    return "\n".join([f"X{copy}_bias {supply} VSS {' '.join(nodes)} ldo_bias"] + lines)
+
+
 def op_value(op, name):
     key = name if name in op else f"v_{name.lower()}"
     if key not in op:
@@ -328,12 +392,12 @@ BLOCKS = [
           driven=["d", "g", "s"], measured=["d", "g", "s"]),
     Block("ea", "ldo_ea", [("vdd", "v:VDD"), ("vss", "gnd"), ("inp", "v:FB"), ("inn", "v:VREF"),
                            ("out", "v:EA_OUT"), ("ib", "i:i_ib_ea")],
-          driven=["vdd", "inp", "out", "ib"], measured=["inp", "out"]),
+          driven=["vdd", "inp", "out", "ib"], measured=["inp", "out"], bias=("ib", "ib_ea")),
     Block("gd", "ldo_gd", [("vaux", "v:vaux"), ("vss", "gnd"), ("in", "v:EA_OUT"), ("ref", "v:VREF"),
                            ("vg", "v:VG"), ("ib", "i:i_ib_gd"), ("en", "v:RAIL_OK")],
-          driven=["vaux", "in", "vg", "ib"], measured=["in", "vg"]),
+          driven=["vdd", "vaux", "in", "vg", "ib"], measured=["in", "vg"], bias=("ib", "ib_gd"), follow=("en",)),
     Block("ff", "ldo_ff", [("vdd", "v:VDD"), ("vss", "gnd"), ("ib", "i:i_ib_ff"), ("vg", "v:VG")],
-          driven=["vdd", "vg", "ib"], measured=["vg"], probes=["out"]),
+          driven=["vdd", "vg", "ib"], measured=["vg"], probes=["out"], bias=("ib", "ib_ff")),
     Block("div", "ldo_div", [("vsense", "v:VOUT"), ("vss", "gnd"), ("vdd", "v:VDD"), ("fb", "v:FB"),
                              ("fb_sense", "c:15f"), ("t0", "gnd"), ("t1", "gnd"), ("t2", "gnd"),
                              ("t3", "gnd"), ("t4", "=vdd")],

@@ -130,22 +130,130 @@ class Reader(unittest.TestCase):
                 blocks.core_body(path)
 
 
+def supply_run(path, missing=None, columns=3):
+    # VDD with the three tones from their onset, VOUT with known phasors, the pump's harmonics and a
+    # drift, and VAUX with a known ratio to VDD at each tone, written as ngspice's wrdata writes them
+    time = np.arange(0, 3.6e-6, 0.5e-9)
+    on = time >= blocks.TONE_ONSET_S
+    t = time - blocks.TONE_ONSET_S
+    vdd = np.full_like(time, 1.2)
+    vout = 0.95 + 2e-6 * time / 3.6e-6
+    vaux = np.full_like(time, 2.25)
+    for name, frequency in blocks.TONES_HZ.items():
+        if name != missing:
+            vdd += on * 2e-3 * np.sin(2 * math.pi * frequency * t)
+        amplitude, phase = OUTPUT[name]
+        vout += on * amplitude * np.sin(2 * math.pi * frequency * t + phase)
+        ratio = AUX[name]
+        vaux += on * 2e-3 * abs(ratio) * np.sin(2 * math.pi * frequency * t + cmath.phase(ratio))
+    for k, amplitude in enumerate((300e-6, 120e-6, 60e-6, 30e-6), 1):
+        vout += amplitude * np.sin(2 * math.pi * k * blocks.CLOCK_HZ * time + 0.3 * k)
+        vaux += 10 * amplitude * np.cos(2 * math.pi * k * blocks.CLOCK_HZ * time)
+    signals = (vout, vdd, vaux)[:columns]
+    with open(path, "w") as handle:
+        for k in range(len(time)):
+            handle.write("".join(f" {time[k]:.9e} {signal[k]:.12e}" for signal in signals) + "\n")
+    return time, vout
+
+
+OUTPUT = {"2m": (22e-6, -2.9), "10meg": (64e-6, 3.0), "25m": (80e-6, -3.1)}
+AUX = {"2m": cmath.rect(0.42, -1.2), "10meg": cmath.rect(0.09, -1.5), "25m": cmath.rect(0.035, -1.6)}
+
+
 class Tone(unittest.TestCase):
 
-    def test_tone_between_pump_harmonics(self):
-        # the window holds 29.7 periods of the tone, with clock ripple beside it
-        time = np.arange(0, 5e-6, 0.5e-9)
-        vdd = 1.2 + 2e-3 * np.sin(2 * math.pi * 9.9e6 * (time - 1.5e-6))
-        vout = (0.95 + 60e-6 * np.sin(2 * math.pi * 9.9e6 * (time - 1.5e-6) - 0.7)
-                + 300e-6 * np.sin(2 * math.pi * 20e6 * time) + 1e-6 * time / 5e-6)
-        rejection = blocks.tone_rejection(time, vdd, vout, 2e-6, 5e-6, 9.9e6)
-        self.assertAlmostEqual(rejection, 20 * math.log10(2e-3 / 60e-6), delta=0.05)
+    def test_three_tones_beside_pump_harmonics(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "tone.dat"
+            supply_run(path)
+            figures = blocks.read_tones(path)
+        for name, (amplitude, _) in OUTPUT.items():
+            with self.subTest(tone=name):
+                self.assertAlmostEqual(figures[f"tone_{name}"], db(2e-3 / amplitude), delta=0.02)
+                self.assertAlmostEqual(abs(figures[f"aux_{name}"]) / abs(AUX[name]), 1.0, delta=0.005)
+                self.assertAlmostEqual(degrees(figures[f"aux_{name}"] / AUX[name]), 0.0, delta=0.5)
+
+    def test_phase_of_each_tone(self):
+        # sin(wt + phase) reads as the phasor -j * exp(j * phase), with t from the window's start
+        with tempfile.TemporaryDirectory() as folder:
+            time, vout = supply_run(Path(folder) / "tone.dat")
+        phasors = blocks.tone_phasors(time, vout, blocks.TONE_FROM_S, blocks.TONE_TO_S, list(blocks.TONES_HZ.values()))
+        for (name, (amplitude, phase)), phasor in zip(OUTPUT.items(), phasors):
+            with self.subTest(tone=name):
+                lead = 2 * math.pi * blocks.TONES_HZ[name] * (blocks.TONE_FROM_S - blocks.TONE_ONSET_S)
+                expected = -1j * amplitude * cmath.exp(1j * (phase + lead))
+                self.assertAlmostEqual(abs(phasor) / amplitude, 1.0, delta=0.002)
+                self.assertAlmostEqual(degrees(phasor / expected), 0.0, delta=0.3)
+
+    def test_whole_periods_against_least_squares(self):
+        # 2 and 25.3 MHz fit the window in whole periods, as the clock does, so a plain correlation
+        # reads them exactly beside the harmonics; 9.9 MHz does not, and only least squares reads it
+        time = np.arange(blocks.TONE_FROM_S, blocks.TONE_TO_S + 0.25e-9, 0.5e-9)
+        t = time - blocks.TONE_FROM_S
+        window = blocks.TONE_TO_S - blocks.TONE_FROM_S
+        harmonics = sum(3e-4 / k * np.cos(2 * math.pi * k * blocks.CLOCK_HZ * t + k) for k in range(1, 5))
+        for name, frequency in blocks.TONES_HZ.items():
+            signal = 5e-5 * np.sin(2 * math.pi * frequency * t) + harmonics
+            plain = abs(2 / (len(t) - 1) * np.sum(signal[:-1] * np.exp(-2j * math.pi * frequency * t[:-1])))
+            fitted = abs(blocks.tone_phasors(time, signal, blocks.TONE_FROM_S, blocks.TONE_TO_S, [frequency])[0])
+            periods = frequency * window
+            with self.subTest(tone=name):
+                self.assertAlmostEqual(fitted / 5e-5, 1.0, places=6)
+                if name == "10meg":
+                    self.assertGreater(abs(periods - round(periods)), 0.1)
+                    self.assertGreater(abs(plain / 5e-5 - 1), 0.5)
+                else:
+                    self.assertAlmostEqual(periods, round(periods), places=6)
+                    self.assertAlmostEqual(plain / 5e-5, 1.0, places=6)
 
     def test_missing_tone_fails(self):
-        time = np.arange(0, 5e-6, 0.5e-9)
-        flat = np.full(len(time), 1.2)
-        with self.assertRaises(BlockError):
-            blocks.tone_rejection(time, flat, flat, 2e-6, 5e-6, 9.9e6)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "tone.dat"
+            supply_run(path, missing="25m")
+            with self.assertRaises(BlockError):
+                blocks.read_tones(path)
+
+    def test_garbled_or_missing_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "tone.dat"
+            with self.assertRaises(BlockError):
+                blocks.read_tones(path)
+            supply_run(path, columns=2)
+            with self.assertRaises(BlockError):
+                blocks.read_tones(path)
+            supply_run(path)
+            lines = path.read_text().splitlines()
+            lines[5000] = lines[5000].replace("e-", "x-", 1)
+            path.write_text("\n".join(lines) + "\n")
+            with self.assertRaises(BlockError):
+                blocks.read_tones(path)
+
+    def test_tone_rule(self):
+        self.assertTrue(blocks.tones_apart(blocks.TONES_HZ.values(), blocks.CLOCK_HZ))
+        for tones in ([9.9e6, 10.1e6], [2e6, 28e6], [2e6, 12e6], [25e6], [20e6], [0.1e6, 9.9e6]):
+            with self.subTest(tones=tones):
+                self.assertFalse(blocks.tones_apart(tones, blocks.CLOCK_HZ))
+        self.assertTrue(blocks.tones_apart([2e6, 9.9e6, 24.3e6], blocks.CLOCK_HZ))
+
+
+class Margin(unittest.TestCase):
+
+    def test_wrapped_like_the_steady_reader(self):
+        for angle, margin in ((-115, 65), (-180, 0), (180, 0), (-10, 170), (10, -170), (170, -10),
+                              (-190, -10), (200, 20), (-475, 65)):
+            with self.subTest(angle=angle):
+                self.assertAlmostEqual(ldo_model.margin_from_angle(angle), margin, places=9)
+
+
+class Doubler(unittest.TestCase):
+
+    def test_gain_through_the_filter(self):
+        resistance, capacitance = 4e3, 90e-12
+        for f in (0.3e6, 2e6, 9.9e6):
+            ratio = 1.96 / (1 + 2j * math.pi * f * resistance * capacitance)
+            with self.subTest(f=f):
+                self.assertAlmostEqual(ldo_model.doubler_gain(f, ratio, resistance, capacitance), 1.96, places=9)
+        self.assertAlmostEqual(ldo_model.doubler_gain(2e6, 0.5, resistance, 0), 0.5, places=9)
 
 
 class Noise(unittest.TestCase):

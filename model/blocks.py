@@ -599,7 +599,6 @@ def read_real_table(path, count):
 
 SAMPLES = 20
 BIAS_LOADS = ("ib_ea", "ib_gd", "ib_su", "ib_vd", "ib_ff")
-PREAMP_STEP_V = 1e-3
 
 
 def mismatch_header(runner):
@@ -620,16 +619,19 @@ def mismatch_header(runner):
 
 
 def mismatch_runs(runner, op):
-    copies = []
-    for k in range(SAMPLES):
-        copies.append(f"Xdiv{k} sense VSS VDD fb{k} fs{k} t0 VSS VSS VSS VDD ldo_div\nCfs{k} fs{k} VSS 15f")
-        loads = " ".join(f"b{k}_{net}" for net in ("ib_ea", "ib_cmp", "ib_gd", "ib_su", "ib_vd", "ib_ff"))
-        copies.append(f"Xbias{k} VDD VSS {loads} ldo_bias\n"
-                      + "\n".join(f"Vb{k}_{net} b{k}_{net} VSS {op['v_' + net]:.6g}" for net in BIAS_LOADS)
-                      + f"\nXcmp{k} VDD VSS inp VREF VDD VSS out{k} b{k}_ib_cmp ldo_cmp")
+    header = mismatch_header(runner)
+    spread = divider_spread(runner, op, header)
+    offsets = comparator_offsets(runner, op, header) * op["v_vout"] / op["v_vref"]
+    spread["comparator_sigma_mv"] = 1e3 * float(np.std(offsets, ddof=1))
+    spread["comparator_mean_mv"] = 1e3 * float(np.mean(offsets))
+    return spread
+
+
+def divider_spread(runner, op, header):
+    copies = [f"Xdiv{k} sense VSS VDD fb{k} fs{k} t0 VSS VSS VSS VDD ldo_div\nCfs{k} fs{k} VSS 15f"
+              for k in range(SAMPLES)]
     sense = " ".join(f"v(fs{k})" for k in range(SAMPLES))
     tap = " ".join(f"v(fb{k})" for k in range(SAMPLES))
-    preamp = " ".join(f"v(xcmp{k}.o2p)-v(xcmp{k}.o2n)" for k in range(SAMPLES))
     body = f"""* SAMPLES
 {chr(10).join(copies)}
 
@@ -638,34 +640,123 @@ Vsupply VDD VSS {op['v_vdd']:.6g}
 Vground VSS 0 0
 Vsense sense VSS {op['v_vout']:.6g}
 Vcode t0 VSS 0
-Vref VREF VSS {op['v_vref']:.6g}
-Vinp inp VSS {op['v_vref']:.6g}
 
 .control
 set num_threads=1
-dc vinp {op['v_vref']:.6g} {op['v_vref'] + PREAMP_STEP_V:.6g} {PREAMP_STEP_V:g} vcode 0 {op['v_vdd']:.6g} {op['v_vdd']:.6g}
+dc vcode 0 {op['v_vdd']:.6g} {op['v_vdd']:.6g}
 wrdata mismatch_sense.dat {sense}
 wrdata mismatch_tap.dat {tap}
-wrdata mismatch_preamp.dat {preamp}
 .endc"""
-    runner.run("mismatch", "Trim divider, bias and comparator copies under mismatch", body,
-               header=mismatch_header(runner))
-    # rows: code 16 at VREF and 1 mV above it, then code 17 likewise
-    sense = read_rows(runner.folder / "mismatch_sense.dat", SAMPLES, 4)[0]
-    tap = read_rows(runner.folder / "mismatch_tap.dat", SAMPLES, 4)
-    preamp = read_rows(runner.folder / "mismatch_preamp.dat", SAMPLES, 4)
-    table = {"sense": sense, "code16": tap[0], "code17": tap[2], "preamp0": preamp[0], "preamp1": preamp[1]}
+    runner.run("mismatch", "Trim divider copies under mismatch", body, header=header)
+    # rows: code 16, then code 17
+    sense = read_rows(runner.folder / "mismatch_sense.dat", SAMPLES, 2)[0]
+    tap = read_rows(runner.folder / "mismatch_tap.dat", SAMPLES, 2)
 
     # the trim ends where the fixed sense tap meets VREF, and each code moves the EA's tap
-    trimmed = op["v_vref"] * op["v_vout"] / table["sense"]
-    step = op["v_vref"] * op["v_vout"] * (1 / table["code17"] - 1 / table["code16"])
-    gain = (table["preamp1"] - table["preamp0"]) / PREAMP_STEP_V
-    if np.any(np.abs(gain) < 1):
-        raise BlockError("a comparator copy shows no preamplifier gain")
-    offset_in = -table["preamp0"] / gain
-    return {"lsb_mv": 1e3 * float(np.mean(step)),
-            "divider_sigma_mv": 1e3 * float(np.std(trimmed, ddof=1)),
-            "comparator_sigma_mv": 1e3 * float(np.std(offset_in * trimmed / op["v_vref"], ddof=1))}
+    trimmed = op["v_vref"] * op["v_vout"] / sense
+    step = op["v_vref"] * op["v_vout"] * (1 / tap[1] - 1 / tap[0])
+    return {"lsb_mv": 1e3 * float(np.mean(step)), "divider_sigma_mv": 1e3 * float(np.std(trimmed, ddof=1))}
+
+
+# WHOLE COMPARATOR UNDER MISMATCH
+# Every copy is strobed as the trim strobes it, from its own ldo_bias copy, with INP fed through the
+# sense tap's 13 kohm and INN from VREF through 1 kohm, so the preamplifier, the latch and the kick
+# all act on the decision. Between strobes a bench integrator moves each copy's input against its
+# last decision by halving steps, a successive-approximation search like the trim's own.
+
+STROBES = 6
+FIRST_STEP_V = 1.6e-3           # reaches trips within 3.1 mV of VREF at the input, about 7 sigma, to 0.1 mV
+STROBE_PERIOD_S = 200e-9
+FIRST_STROBE_S = 100e-9
+STEP_FROM_S = 10e-9             # after the decision, so the input is still for 150 ns at the next strobe
+STEP_RAMP_S = 5e-9
+STEP_FLAT_S = 30e-9
+STEP_CAPACITANCE = 100e-12
+READ_BEFORE_S = 2e-9            # the input, just before each strobe edge
+DECISION_AFTER_S = 90e-9        # the held decision, before the strobe falls
+
+
+def step_schedule():
+    # current into every copy's integrator, in uA, a trapezoid after each strobe but the last
+    points = [(0.0, 0.0)]
+    for n in range(STROBES - 1):
+        begin = FIRST_STROBE_S + n * STROBE_PERIOD_S + STEP_FROM_S
+        current = 1e6 * FIRST_STEP_V / 2 ** n * STEP_CAPACITANCE / (STEP_FLAT_S + STEP_RAMP_S)
+        points += [(begin, 0.0), (begin + STEP_RAMP_S, current), (begin + STEP_RAMP_S + STEP_FLAT_S, current),
+                   (begin + 2 * STEP_RAMP_S + STEP_FLAT_S, 0.0)]
+    return " ".join(f"{t:.6g} {value:.6g}" for t, value in points)
+
+
+def comparator_offsets(runner, op, header):
+    vdd = op["v_vdd"]
+    copies = []
+    for k in range(SAMPLES):
+        loads = " ".join(f"b{k}_{net}" for net in ("ib_ea", "ib_cmp", "ib_gd", "ib_su", "ib_vd", "ib_ff"))
+        copies.append(f"Xbias{k} VDD VSS {loads} ldo_bias\n"
+                      + "\n".join(f"Vb{k}_{net} b{k}_{net} VSS {op['v_' + net]:.6g}" for net in BIAS_LOADS)
+                      + f"\nCstep{k} in{k} base {STEP_CAPACITANCE:g}\nRstep{k} in{k} base 1meg"
+                      + f"\nBstep{k} in{k} base I=1e-6*v(steps)*(2*v(out{k})/{vdd:.6g}-1)"
+                      + f"\nRinp{k} in{k} inp{k} 13k\nRinn{k} VREF inn{k} 1k"
+                      + f"\nXstrobe{k} strobe{k} strobe_a VDD VSS sg13g2_buf_1"
+                      + f"\nXcmp{k} VDD VSS inp{k} inn{k} en strobe{k} out{k} b{k}_ib_cmp ldo_cmp"
+                      + f"\nXload{k} out{k}_load out{k} VDD VSS sg13g2_buf_1")
+    stop = FIRST_STROBE_S + (STROBES - 1) * STROBE_PERIOD_S + DECISION_AFTER_S + 10e-9
+    columns = " ".join(f"v(inp{k})-v(inn{k}) v(out{k})" for k in range(SAMPLES))
+    saves = " ".join(f"v(inp{k}) v(inn{k}) v(out{k})" for k in range(SAMPLES))
+    high = STROBE_PERIOD_S / 2 - 0.2e-9
+    body = f"""* SAMPLES
+{chr(10).join(copies)}
+
+* BENCH
+Vsupply VDD VSS {vdd:.6g}
+Vground VSS 0 0
+Vref VREF VSS {op['v_vref']:.6g}
+Vbase base VSS {op['v_vref']:.6g}
+Vsteps steps VSS pwl({step_schedule()})
+Venable enable_s VSS {vdd:.6g}
+Renable enable_s enable_a 50
+Xenable en enable_a VDD VSS sg13g2_buf_1
+Vstrobe strobe_s VSS pulse(0 {vdd:.6g} {FIRST_STROBE_S:g} 0.2n 0.2n {high:.6g} {STROBE_PERIOD_S:g})
+Rstrobe strobe_s strobe_a 50
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save {saves}
+tran 1n {stop:.6g} 0 20n
+linearize
+wrdata comparator_search.dat {columns}
+.endc"""
+    runner.run("comparator_search", "Whole comparator copies under mismatch, strobed in a search", body, header=header)
+    try:
+        time, columns = read_wrdata(runner.folder / "comparator_search.dat", 2 * SAMPLES)
+    except DataError as error:
+        raise BlockError(str(error))
+    return np.array([comparator_trip(*strobed(time, columns[2 * k], columns[2 * k + 1], vdd))
+                     for k in range(SAMPLES)])
+
+
+def strobed(time, difference, output, vdd):
+    # the input just before each strobe edge and the decision that the edge latched
+    edges = FIRST_STROBE_S + STROBE_PERIOD_S * np.arange(STROBES)
+    if time[0] > edges[0] - READ_BEFORE_S or time[-1] < edges[-1] + DECISION_AFTER_S:
+        raise BlockError("the comparator run does not cover its strobes")
+    inputs = np.interp(edges - READ_BEFORE_S, time, difference)
+    levels = np.interp(edges + DECISION_AFTER_S, time, output)
+    if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
+        raise BlockError("a comparator decision is neither low nor high")
+    return inputs, levels > 0.5 * vdd
+
+
+def comparator_trip(inputs, decisions):
+    # the trip lies between the highest input decided low and the lowest decided high
+    low = [x for x, high in zip(inputs, decisions) if not high]
+    high = [x for x, high in zip(inputs, decisions) if high]
+    if not low or not high:
+        raise BlockError("a comparator copy decided alike at every strobe; its trip is out of the search's reach")
+    if max(low) >= min(high):
+        raise BlockError("a comparator copy decided high below an input that it decided low")
+    return (max(low) + min(high)) / 2
 
 
 def read_rows(path, count, rows):

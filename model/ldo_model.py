@@ -394,7 +394,6 @@ def psr_bench(runner):
             figures["psr_10k_db"] = supply_rejection_db(p, 10e3)
             figures["vaux_gain"] = p["A_aux"]
             figures["op_vg_err_mv"] = abs(op["v_vg"] - pumped["vg"]) * 1e3
-            figures.update(trim_budget(runner, op, p, zout[0]))
     figures["psr_min_db"] = min(figures["psr_min_0.2ma_db"], figures["psr_min_2ma_db"])
     write_curves(runner.folder / "model_curves.csv", curves)
     return figures
@@ -422,24 +421,35 @@ def write_curves(path, curves):
     path.write_text("\n".join(rows) + "\n")
 
 
-def trim_budget(runner, op, p, zout_low):
+# TRIM ERROR BUDGET
+# The search ends where the comparator trips on the fixed sense tap, one code either side. Its
+# own mean offset and spread, the sense tap's ratio spread and the move from 0.2 to 2 mA add to it.
+
+def trim_bench(runner):
+    pumped = blocks.pumped_run(runner, 2e-3, tone=False)
+    op = blocks.operating_point(runner, pumped["vaux"], 2e-3)
+    light = blocks.operating_point(runner, pumped["vaux"], 0.2e-3)
     spread = blocks.mismatch_runs(runner, op)
-    budget = {"trim_quantization_mv": spread["lsb_mv"],
-              "trim_comparator_3sigma_mv": 3 * spread["comparator_sigma_mv"],
-              "trim_divider_3sigma_mv": 3 * spread["divider_sigma_mv"],
-              "trim_load_regulation_mv": 1e3 * zout_low * (2e-3 - 0.2e-3)}
-    budget["trim_error_mv"] = sum(budget.values())
+    budget = {"lsb_mv": spread["lsb_mv"],
+              "comparator_mean_mv": abs(spread["comparator_mean_mv"]),
+              "comparator_3sigma_mv": 3 * spread["comparator_sigma_mv"],
+              "divider_3sigma_mv": 3 * spread["divider_sigma_mv"],
+              "load_regulation_mv": 1e3 * abs(light["v_vout"] - op["v_vout"])}
+    budget["budget_mv"] = sum(budget.values())
+    budget["comparator_sigma_mv"] = spread["comparator_sigma_mv"]
     return budget
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["psr", "noise"])
+    parser.add_argument("bench", choices=["psr", "noise", "trim"])
     args = parser.parse_args(argv)
     try:
         runner = blocks.Runner()
         if args.bench == "psr":
             figures = psr_bench(runner)
+        elif args.bench == "trim":
+            figures = trim_bench(runner)
         else:
             print("noise: an estimate from block .noise at the pumped bias, because ngspice has no "
                   "periodic noise analysis and its devices are silent in transient")

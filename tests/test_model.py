@@ -256,6 +256,68 @@ class Doubler(unittest.TestCase):
         self.assertAlmostEqual(ldo_model.doubler_gain(2e6, 0.5, resistance, 0), 0.5, places=9)
 
 
+class Comparator(unittest.TestCase):
+
+    def test_trip_between_the_decisions(self):
+        inputs = [0.0, -1.6e-3, -0.8e-3, -0.4e-3, -0.6e-3, -0.5e-3]
+        decisions = [True, False, False, True, False, False]
+        self.assertAlmostEqual(blocks.comparator_trip(inputs, decisions), -0.45e-3, places=12)
+        inputs = [0.0, 1.6e-3, 2.4e-3, 2.0e-3, 1.8e-3, 1.9e-3]
+        decisions = [False, False, True, True, False, True]
+        self.assertAlmostEqual(blocks.comparator_trip(inputs, decisions), 1.85e-3, places=12)
+
+    def test_trip_out_of_reach_fails(self):
+        for decisions in ([True] * 6, [False] * 6):
+            with self.subTest(decisions=decisions), self.assertRaises(BlockError):
+                blocks.comparator_trip([0.0, 1.6e-3, 2.4e-3, 2.8e-3, 3.0e-3, 3.1e-3], decisions)
+
+    def test_inconsistent_decisions_fail(self):
+        with self.assertRaises(BlockError):
+            blocks.comparator_trip([0.0, -1e-3, 1e-3], [True, False, False])
+
+    def test_strobed_inputs_and_decisions(self):
+        # a search on a copy whose trip is -0.23 mV: the input steps halfway between strobes and
+        # the output follows each strobe 3 ns late
+        vdd, trip = 1.2, -0.23e-3
+        time = np.arange(0, 1.3e-6, 1e-9)
+        edges = blocks.FIRST_STROBE_S + blocks.STROBE_PERIOD_S * np.arange(blocks.STROBES)
+        difference = np.zeros_like(time)
+        output = np.zeros_like(time)
+        level, levels, wanted = 0.0, [], []
+        for n, edge in enumerate(edges):
+            difference[time >= edge - blocks.STROBE_PERIOD_S / 2] = level
+            output[time >= edge + 3e-9] = vdd if level > trip else 0.0
+            levels.append(level)
+            wanted.append(level > trip)
+            level += -blocks.FIRST_STEP_V / 2 ** n if level > trip else blocks.FIRST_STEP_V / 2 ** n
+        inputs, decisions = blocks.strobed(time, difference, output, vdd)
+        self.assertEqual([bool(d) for d in decisions], wanted)
+        np.testing.assert_allclose(inputs, levels, atol=1e-12)
+        low = max(x for x, high in zip(levels, wanted) if not high)
+        high = min(x for x, high in zip(levels, wanted) if high)
+        self.assertAlmostEqual(blocks.comparator_trip(inputs, decisions), (low + high) / 2, places=12)
+        self.assertLess(abs(blocks.comparator_trip(inputs, decisions) - trip), blocks.FIRST_STEP_V / 2 ** (blocks.STROBES - 1))
+
+    def test_undecided_or_short_run_fails(self):
+        time = np.arange(0, 1.3e-6, 1e-9)
+        with self.assertRaises(BlockError):
+            blocks.strobed(time, np.zeros_like(time), np.full_like(time, 0.6), 1.2)
+        with self.assertRaises(BlockError):
+            blocks.strobed(time[:500], np.zeros(500), np.zeros(500), 1.2)
+
+    def test_search_steps_halve(self):
+        # each trapezoid of the schedule, in uA into the integrator, moves the input by its step
+        values = [float(v) for v in blocks.step_schedule().split()]
+        times, currents = np.array(values[0::2]), np.array(values[1::2])
+        edges = blocks.FIRST_STROBE_S + blocks.STROBE_PERIOD_S * np.arange(blocks.STROBES)
+        for n in range(blocks.STROBES - 1):
+            inside = (times >= edges[n]) & (times <= edges[n + 1])
+            t, i = times[inside], currents[inside]
+            charge = np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) * 1e-6
+            with self.subTest(step=n):
+                self.assertAlmostEqual(charge / blocks.STEP_CAPACITANCE / (blocks.FIRST_STEP_V / 2 ** n), 1.0, places=5)
+
+
 class Noise(unittest.TestCase):
 
     def test_white(self):

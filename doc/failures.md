@@ -165,3 +165,27 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 - Seen: the clean-clone CI run of d7d6010 (2026-12-25) took 30 min 8 s of wall time and 173.0 CPU minutes. The spec check took 1224 s, and the three slow-ramp runs started 16 minutes into it and ended last.
 - Cause: signoff starts the runs in the order of the rows, the locked rows first. The slow-ramp rows were project rows at the end of signoff/ldo.toml, so their runs, about 4.5 CPU minutes each, made the tail of the check with few other runs beside them.
 - Fix: a first try moved the project rows into a file included ahead of the lock, but signoff still started the locked rows' runs first. The slow-ramp rows now form a configuration of their own (signoff/ldo_slow_ramp.toml, with the locked corners copied), and `make signoff` runs every configuration at once, so the slow-ramp runs and the drawn blocks' checks start beside the regulator's. The model bench's tone window went from 2 to 1.5 us and its mismatch copies from 30 to 20, about 25 s less a run.
+
+## Model: 3.9 dB high at 10 kHz and fast
+- Seen: the model gave 46.01, 46.83 and 44.06 dB of supply rejection at 10 kHz and 2 mA (tt, slow, fast) against 46.03, 47.74 and 40.17 dB from the long transistor runs.
+- Cause: two couplings from VDD were left out. The tap tree's on switches have their gates at VDD, and their leakage into the tree puts 6.7 nA per volt of VDD into FB at tt and 79 nA at fast (the divider's block run at 1 kHz), but the model kept only the capacitive part of that coupling. The bias block's outputs and RAIL_OK also move with VDD, while the EA, gate driver and ldo_ff were biased from fixed bench currents. AC runs of the core at DC with VAUX from a source gave 46.02, 47.69 and 40.33 dB at 10 kHz, and 45.46, 46.75 and 40.16 dB with the three bias outputs replaced by fixed sinks. At fast the divider's supply pin alone gave 3.6 mV per volt at VOUT, 38% of the total.
+- Fix: the model stamps the real part of the divider's coupling, and the block copies driven from the supply draw their bias from their own ldo_bias copy on that supply, with the gate driver's enable carrying the supply's tone. The model now gives 45.96, 47.67 and 40.12 dB (model bench, 2026-12-25).
+
+## Model: the 9.9 MHz tone reads higher beside the other tones (open)
+- Seen: in the model's pumped run at tt the 9.9 MHz tone reads 30.37 dB alone, 30.53 dB beside 1 mV tones at 2 and 25.3 MHz and 30.65 dB beside 2 mV tones. The 2 and 25.3 MHz tones read within 0.02 dB at 1 and 2 mV.
+- Cause: not traced. The reader is not it: with the 9.9 MHz tone left out, its column reads 0.29 uV against 59 uV, and no product of the other two tones with the clock harmonics reads more than 1.1 uV. Nor is the time step: a 1 ns step limit moved the three readings by 0.01 dB.
+- Fix: none. The locked row reads the three-tone run.
+
+## Trim budget: comparator spread from the preamplifier alone
+- Seen: the budget took the comparator's sigma from DC copies of the preamplifier, 0.71 mV at the output at tt, against 1.03 mV from the comparator bench's 30 samples.
+- Cause: mostly the draws. On one set of 20 draws at tt the whole comparator, strobed on a staircase of 0.2 mV steps, tripped 0.04 mV (mean, at the input) from the preamplifier's DC zero with a spread of 0.08 mV, most of it the staircase's step, and the preamplifier's sigma on those draws was 0.93 mV at the output. The DC copies still left out the latch, the kick and the mean offset that they add.
+- Fix: the trim_budget bench strobes 20 whole comparator copies in a successive-approximation search and adds their mean and three sigma. The sigma is 1.02, 1.01 and 1.08 mV and the mean 0.18 mV at the output at tt, slow and fast.
+
+## Trim budget: a slow operating point for the mismatch copies
+- Seen: the DC run of 20 divider, bias and comparator copies together took 30 CPU s at tt, 19 s of it in an operating point that needed dynamic gmin stepping. The dividers alone took 3.9 s and the bias and comparator copies alone 4.6 s.
+- Cause: not traced.
+- Fix: the dividers run alone, and the comparators in their own search.
+
+## Comparator search: no operating point from bench current sources
+- Seen: with each comparator's IB fed from a 2.54 uA bench sink in place of its ldo_bias copy, the search deck's operating point failed with the timestep too small at the first IB node.
+- Fix: each copy draws from its own ldo_bias copy, as on the comparator bench. A .nodeset on IB also converged, but at a voltage that would have to be typed for each corner.

@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import blocks  # noqa: E402
 import ldo_model  # noqa: E402
+import steady_post  # noqa: E402
 from blocks import BlockError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -243,6 +244,13 @@ class Margin(unittest.TestCase):
                               (-190, -10), (200, 20), (-475, 65)):
             with self.subTest(angle=angle):
                 self.assertAlmostEqual(ldo_model.margin_from_angle(angle), margin, places=9)
+
+    def test_same_as_the_steady_reader(self):
+        for angle in range(-535, 540, 15):
+            gain = [2 * cmath.rect(1, math.radians(angle)), 0.5 * cmath.rect(1, math.radians(angle))]
+            _, margin = steady_post.phase_margin([1e5, 1e6], gain)
+            with self.subTest(angle=angle):
+                self.assertAlmostEqual(ldo_model.margin_from_angle(angle), margin, places=6)
 
 
 class Doubler(unittest.TestCase):

@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import blocks  # noqa: E402
 import ldo_model  # noqa: E402
+import steady_post  # noqa: E402
 from blocks import BlockError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -130,22 +131,199 @@ class Reader(unittest.TestCase):
                 blocks.core_body(path)
 
 
+def supply_run(path, missing=None, columns=3):
+    # VDD with the three tones from their onset, VOUT with known phasors, the pump's harmonics and a
+    # drift, and VAUX with a known ratio to VDD at each tone, written as ngspice's wrdata writes them
+    time = np.arange(0, 3.6e-6, 0.5e-9)
+    on = time >= blocks.TONE_ONSET_S
+    t = time - blocks.TONE_ONSET_S
+    vdd = np.full_like(time, 1.2)
+    vout = 0.95 + 2e-6 * time / 3.6e-6
+    vaux = np.full_like(time, 2.25)
+    for name, frequency in blocks.TONES_HZ.items():
+        if name != missing:
+            vdd += on * 2e-3 * np.sin(2 * math.pi * frequency * t)
+        amplitude, phase = OUTPUT[name]
+        vout += on * amplitude * np.sin(2 * math.pi * frequency * t + phase)
+        ratio = AUX[name]
+        vaux += on * 2e-3 * abs(ratio) * np.sin(2 * math.pi * frequency * t + cmath.phase(ratio))
+    for k, amplitude in enumerate((300e-6, 120e-6, 60e-6, 30e-6), 1):
+        vout += amplitude * np.sin(2 * math.pi * k * blocks.CLOCK_HZ * time + 0.3 * k)
+        vaux += 10 * amplitude * np.cos(2 * math.pi * k * blocks.CLOCK_HZ * time)
+    signals = (vout, vdd, vaux)[:columns]
+    with open(path, "w") as handle:
+        for k in range(len(time)):
+            handle.write("".join(f" {time[k]:.9e} {signal[k]:.12e}" for signal in signals) + "\n")
+    return time, vout
+
+
+OUTPUT = {"2m": (22e-6, -2.9), "10meg": (64e-6, 3.0), "25m": (80e-6, -3.1)}
+AUX = {"2m": cmath.rect(0.42, -1.2), "10meg": cmath.rect(0.09, -1.5), "25m": cmath.rect(0.035, -1.6)}
+
+
 class Tone(unittest.TestCase):
 
-    def test_tone_between_pump_harmonics(self):
-        # the window holds 29.7 periods of the tone, with clock ripple beside it
-        time = np.arange(0, 5e-6, 0.5e-9)
-        vdd = 1.2 + 2e-3 * np.sin(2 * math.pi * 9.9e6 * (time - 1.5e-6))
-        vout = (0.95 + 60e-6 * np.sin(2 * math.pi * 9.9e6 * (time - 1.5e-6) - 0.7)
-                + 300e-6 * np.sin(2 * math.pi * 20e6 * time) + 1e-6 * time / 5e-6)
-        rejection = blocks.tone_rejection(time, vdd, vout, 2e-6, 5e-6, 9.9e6)
-        self.assertAlmostEqual(rejection, 20 * math.log10(2e-3 / 60e-6), delta=0.05)
+    def test_three_tones_beside_pump_harmonics(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "tone.dat"
+            supply_run(path)
+            figures = blocks.read_tones(path)
+        for name, (amplitude, _) in OUTPUT.items():
+            with self.subTest(tone=name):
+                self.assertAlmostEqual(figures[f"tone_{name}"], db(2e-3 / amplitude), delta=0.02)
+                self.assertAlmostEqual(abs(figures[f"aux_{name}"]) / abs(AUX[name]), 1.0, delta=0.005)
+                self.assertAlmostEqual(degrees(figures[f"aux_{name}"] / AUX[name]), 0.0, delta=0.5)
+
+    def test_phase_of_each_tone(self):
+        # sin(wt + phase) reads as the phasor -j * exp(j * phase), with t from the window's start
+        with tempfile.TemporaryDirectory() as folder:
+            time, vout = supply_run(Path(folder) / "tone.dat")
+        phasors = blocks.tone_phasors(time, vout, blocks.TONE_FROM_S, blocks.TONE_TO_S, list(blocks.TONES_HZ.values()))
+        for (name, (amplitude, phase)), phasor in zip(OUTPUT.items(), phasors):
+            with self.subTest(tone=name):
+                lead = 2 * math.pi * blocks.TONES_HZ[name] * (blocks.TONE_FROM_S - blocks.TONE_ONSET_S)
+                expected = -1j * amplitude * cmath.exp(1j * (phase + lead))
+                self.assertAlmostEqual(abs(phasor) / amplitude, 1.0, delta=0.002)
+                self.assertAlmostEqual(degrees(phasor / expected), 0.0, delta=0.3)
+
+    def test_whole_periods_against_least_squares(self):
+        # 2 and 25.3 MHz fit the window in whole periods, as the clock does, so a plain correlation
+        # reads them exactly beside the harmonics; 9.9 MHz does not, and only least squares reads it
+        time = np.arange(blocks.TONE_FROM_S, blocks.TONE_TO_S + 0.25e-9, 0.5e-9)
+        t = time - blocks.TONE_FROM_S
+        window = blocks.TONE_TO_S - blocks.TONE_FROM_S
+        harmonics = sum(3e-4 / k * np.cos(2 * math.pi * k * blocks.CLOCK_HZ * t + k) for k in range(1, 5))
+        for name, frequency in blocks.TONES_HZ.items():
+            signal = 5e-5 * np.sin(2 * math.pi * frequency * t) + harmonics
+            plain = abs(2 / (len(t) - 1) * np.sum(signal[:-1] * np.exp(-2j * math.pi * frequency * t[:-1])))
+            fitted = abs(blocks.tone_phasors(time, signal, blocks.TONE_FROM_S, blocks.TONE_TO_S, [frequency])[0])
+            periods = frequency * window
+            with self.subTest(tone=name):
+                self.assertAlmostEqual(fitted / 5e-5, 1.0, places=6)
+                if name == "10meg":
+                    self.assertGreater(abs(periods - round(periods)), 0.1)
+                    self.assertGreater(abs(plain / 5e-5 - 1), 0.5)
+                else:
+                    self.assertAlmostEqual(periods, round(periods), places=6)
+                    self.assertAlmostEqual(plain / 5e-5, 1.0, places=6)
 
     def test_missing_tone_fails(self):
-        time = np.arange(0, 5e-6, 0.5e-9)
-        flat = np.full(len(time), 1.2)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "tone.dat"
+            supply_run(path, missing="25m")
+            with self.assertRaises(BlockError):
+                blocks.read_tones(path)
+
+    def test_garbled_or_missing_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "tone.dat"
+            with self.assertRaises(BlockError):
+                blocks.read_tones(path)
+            supply_run(path, columns=2)
+            with self.assertRaises(BlockError):
+                blocks.read_tones(path)
+            supply_run(path)
+            lines = path.read_text().splitlines()
+            lines[5000] = lines[5000].replace("e-", "x-", 1)
+            path.write_text("\n".join(lines) + "\n")
+            with self.assertRaises(BlockError):
+                blocks.read_tones(path)
+
+    def test_tone_rule(self):
+        self.assertTrue(blocks.tones_apart(blocks.TONES_HZ.values(), blocks.CLOCK_HZ))
+        for tones in ([9.9e6, 10.1e6], [2e6, 28e6], [2e6, 12e6], [25e6], [20e6], [0.1e6, 9.9e6]):
+            with self.subTest(tones=tones):
+                self.assertFalse(blocks.tones_apart(tones, blocks.CLOCK_HZ))
+        self.assertTrue(blocks.tones_apart([2e6, 9.9e6, 24.3e6], blocks.CLOCK_HZ))
+
+
+class Margin(unittest.TestCase):
+
+    def test_wrapped_like_the_steady_reader(self):
+        for angle, margin in ((-115, 65), (-180, 0), (180, 0), (-10, 170), (10, -170), (170, -10),
+                              (-190, -10), (200, 20), (-475, 65)):
+            with self.subTest(angle=angle):
+                self.assertAlmostEqual(ldo_model.margin_from_angle(angle), margin, places=9)
+
+    def test_same_as_the_steady_reader(self):
+        for angle in range(-535, 540, 15):
+            gain = [2 * cmath.rect(1, math.radians(angle)), 0.5 * cmath.rect(1, math.radians(angle))]
+            _, margin = steady_post.phase_margin([1e5, 1e6], gain)
+            with self.subTest(angle=angle):
+                self.assertAlmostEqual(ldo_model.margin_from_angle(angle), margin, places=6)
+
+
+class Doubler(unittest.TestCase):
+
+    def test_gain_through_the_filter(self):
+        resistance, capacitance = 4e3, 90e-12
+        for f in (0.3e6, 2e6, 9.9e6):
+            ratio = 1.96 / (1 + 2j * math.pi * f * resistance * capacitance)
+            with self.subTest(f=f):
+                self.assertAlmostEqual(ldo_model.doubler_gain(f, ratio, resistance, capacitance), 1.96, places=9)
+        self.assertAlmostEqual(ldo_model.doubler_gain(2e6, 0.5, resistance, 0), 0.5, places=9)
+
+
+class Comparator(unittest.TestCase):
+
+    def test_trip_between_the_decisions(self):
+        inputs = [0.0, -1.6e-3, -0.8e-3, -0.4e-3, -0.6e-3, -0.5e-3]
+        decisions = [True, False, False, True, False, False]
+        self.assertAlmostEqual(blocks.comparator_trip(inputs, decisions), -0.45e-3, places=12)
+        inputs = [0.0, 1.6e-3, 2.4e-3, 2.0e-3, 1.8e-3, 1.9e-3]
+        decisions = [False, False, True, True, False, True]
+        self.assertAlmostEqual(blocks.comparator_trip(inputs, decisions), 1.85e-3, places=12)
+
+    def test_trip_out_of_reach_fails(self):
+        for decisions in ([True] * 6, [False] * 6):
+            with self.subTest(decisions=decisions), self.assertRaises(BlockError):
+                blocks.comparator_trip([0.0, 1.6e-3, 2.4e-3, 2.8e-3, 3.0e-3, 3.1e-3], decisions)
+
+    def test_inconsistent_decisions_fail(self):
         with self.assertRaises(BlockError):
-            blocks.tone_rejection(time, flat, flat, 2e-6, 5e-6, 9.9e6)
+            blocks.comparator_trip([0.0, -1e-3, 1e-3], [True, False, False])
+
+    def test_strobed_inputs_and_decisions(self):
+        # a search on a copy whose trip is -0.23 mV: the input steps halfway between strobes and
+        # the output follows each strobe 3 ns late
+        vdd, trip = 1.2, -0.23e-3
+        time = np.arange(0, 1.3e-6, 1e-9)
+        edges = blocks.FIRST_STROBE_S + blocks.STROBE_PERIOD_S * np.arange(blocks.STROBES)
+        difference = np.zeros_like(time)
+        output = np.zeros_like(time)
+        level, levels, wanted = 0.0, [], []
+        for n, edge in enumerate(edges):
+            difference[time >= edge - blocks.STROBE_PERIOD_S / 2] = level
+            output[time >= edge + 3e-9] = vdd if level > trip else 0.0
+            levels.append(level)
+            wanted.append(level > trip)
+            level += -blocks.FIRST_STEP_V / 2 ** n if level > trip else blocks.FIRST_STEP_V / 2 ** n
+        inputs, decisions = blocks.strobed(time, difference, output, vdd)
+        self.assertEqual([bool(d) for d in decisions], wanted)
+        np.testing.assert_allclose(inputs, levels, atol=1e-12)
+        low = max(x for x, high in zip(levels, wanted) if not high)
+        high = min(x for x, high in zip(levels, wanted) if high)
+        self.assertAlmostEqual(blocks.comparator_trip(inputs, decisions), (low + high) / 2, places=12)
+        self.assertLess(abs(blocks.comparator_trip(inputs, decisions) - trip), blocks.FIRST_STEP_V / 2 ** (blocks.STROBES - 1))
+
+    def test_undecided_or_short_run_fails(self):
+        time = np.arange(0, 1.3e-6, 1e-9)
+        with self.assertRaises(BlockError):
+            blocks.strobed(time, np.zeros_like(time), np.full_like(time, 0.6), 1.2)
+        with self.assertRaises(BlockError):
+            blocks.strobed(time[:500], np.zeros(500), np.zeros(500), 1.2)
+
+    def test_search_steps_halve(self):
+        # each trapezoid of the schedule, in uA into the integrator, moves the input by its step
+        values = [float(v) for v in blocks.step_schedule().split()]
+        times, currents = np.array(values[0::2]), np.array(values[1::2])
+        edges = blocks.FIRST_STROBE_S + blocks.STROBE_PERIOD_S * np.arange(blocks.STROBES)
+        for n in range(blocks.STROBES - 1):
+            inside = (times >= edges[n]) & (times <= edges[n + 1])
+            t, i = times[inside], currents[inside]
+            charge = np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) * 1e-6
+            with self.subTest(step=n):
+                self.assertAlmostEqual(charge / blocks.STEP_CAPACITANCE / (blocks.FIRST_STEP_V / 2 ** n), 1.0, places=5)
 
 
 class Noise(unittest.TestCase):

@@ -1,13 +1,22 @@
 .subckt ldo_startup VDD VSS VAUX VG VOUT IB RAIL_OK POR_N
 
 * POWER-ON RESET
-* the diode node follows VDD - |Vth| once VDD passes about 2|Vth|, so POR_N rises near 0.8 to 0.9 V
-XMpd pq pq VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMpl pq VDD VSS VSS sg13_lv_nmos w=0.3u l=20u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMr1n pqb pq VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMr1p pqb pq VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMr2n POR_N pqb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMr2p POR_N pqb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* A long NMOS compares a tap of VDD with its threshold against a resistor load, so POR_N rises
+* at 0.82 V and falls at 0.72 V at tt (0.89 and 0.79 V at slow, 0.81 and 0.71 V at fast).
+XRp1 VDD ptap VSS rhigh w=0.5u l=48u b=9  ; 1.57 Mohm
+XRp2 ptap psw VSS rhigh w=0.5u l=40u b=9  ; 1.32 Mohm
+XRp3 psw VSS VSS rhigh w=0.5u l=40u b=1   ; 0.26 Mohm, shorted in reset for 0.1 V of hysteresis
+XMps psw pb VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpdet pdet ptap VSS VSS sg13_lv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* A resistor load, not a PMOS, so that it outpulls the detector's subthreshold current at any low VDD
+XRpl VDD pdet VSS rhigh w=0.5u l=40u b=19 ; 2.63 Mohm
+* pdet only falls to about 0.2 V at fast, so the first inverter's NMOS is long to keep its current small
+XMpan pa pdet VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpap pa pdet VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpbn pb pa VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpbp pb pa VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMr2n POR_N pb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMr2p POR_N pb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * RAIL DETECTOR
 * IB sinks 1 uA from det; W/L = 2 trips at VAUX - VDD = 0.80 V at tt (0.91 V slow, 0.67 V fast)
@@ -44,6 +53,9 @@ XMc2 VOUT VOUT cm cm sg13_lv_pmos w=10u l=1u ng=2 as=2p ad=1.9p ps=14.4u pd=12.7
 * WIRE LOADS
 * 0.1 fF per um of route and 1 fF a via stack
 Cw_por_n  POR_N   VSS 3f   ; 20 um to the block edge, 1 via
+Cw_ptap   ptap    VSS 2f   ; 10 um between the divider and the detector, 1 via
+Cw_pdet   pdet    VSS 2f   ; 10 um from the load to the first inverter, 1 via
+Cw_pb     pb      VSS 3f   ; 20 um to the hysteresis switch and the output inverter, 1 via
 Cw_ib     IB      VSS 8f   ; 50 um from the pin to the detector, inverter and level shift gates, 3 vias
 Cw_detb   detb    VSS 8f   ; 50 um to the hysteresis switch and the gate hold, 3 vias
 Cw_rk     rk      VSS 3f   ; 10 um from the hv to the lv inverter, 2 vias

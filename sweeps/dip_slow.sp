@@ -4,8 +4,9 @@ LDO power-up at the slow corner with a supply dip to 1.05 V in the MSB's settlin
 
 * SUPPLY, REFERENCE AND CLOCK
 * The dip starts 0.5 us after CMP_EN rises at slow (13.90 us) and lasts 1 us, inside
-* the MSB's settling. A dip to 1.05 V passes under the POR's release at slow (near
-* 1.07 V) and resets the logic; --at dip_v=1.09 stays above it and shows the repeat.
+* the MSB's settling. It stays above the POR's reset at slow (0.79 V), so the logic is
+* not reset, and VDD_OK's 13 low clocks make the MSB be tried again. A dip under the
+* reset's trip would restart the logic from its reset instead.
 .param t_dip = 14.4u
 .param dip_v = 1.05
 Vsupply vsrc VSS pwl(0 0 10u {vdd} {t_dip} {vdd} {t_dip + 0.1u} {dip_v} {t_dip + 1.1u} {dip_v} {t_dip + 1.2u} {vdd})

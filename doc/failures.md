@@ -165,3 +165,13 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 - Seen: the clean-clone CI run of d7d6010 (2026-12-25) took 30 min 8 s of wall time and 173.0 CPU minutes. The spec check took 1224 s, and the three slow-ramp runs started 16 minutes into it and ended last.
 - Cause: signoff starts the runs in the order of the rows, the locked rows first. The slow-ramp rows were project rows at the end of signoff/ldo.toml, so their runs, about 4.5 CPU minutes each, made the tail of the check with few other runs beside them.
 - Fix: a first try moved the project rows into a file included ahead of the lock, but signoff still started the locked rows' runs first. The slow-ramp rows now form a configuration of their own (signoff/ldo_slow_ramp.toml, with the locked corners copied), and `make signoff` runs every configuration at once, so the slow-ramp runs and the drawn blocks' checks start beside the regulator's. The model bench's tone window went from 2 to 1.5 us and its mismatch copies from 30 to 20, about 25 s less a run.
+
+## Power-on reset: no hysteresis, and no reset at fast
+- Seen: the first power-on reset, a PMOS diode into a long NMOS sink read by an inverter, gave no hysteresis and released at 1.072 V at slow, 30 mV under the supply detector's least rising trip (bench/por.sp on the earlier ldo_startup: 0.779 and 0.777 V at tt, 1.072 and 1.071 V at slow). At fast (ff, 105 C) POR_N never crossed half the supply on the way up or down between 0.5 and 1.32 V, and a run of the reset alone on a faster ramp showed it following VDD from about 0.1 V, so the logic was never reset there.
+- Cause: the diode node sits near 0.4 VDD at low supply at 105 C, where the leakage of both devices sets it, and the inverter's trip near 0.4 VDD read it as high. Where it did work, the trip was twice the PMOS's Vsg, so it spread with the threshold.
+- Fix: a long NMOS compares a resistor tap of VDD with its threshold against a 2.6 Mohm resistor load, which outpulls the detector's subthreshold current at any low supply, and the third inverter shorts part of the divider's lower leg while in reset. POR_N now rises at 0.82, 0.89 and 0.81 V and falls at 0.72, 0.79 and 0.71 V at tt, slow and fast (bench/por.sp, signoff sim, 2026-12-25), and the reset alone draws about 0.9 uA at 1.2 V and tt, against 4.3 uA before.
+
+## POR bench: timestep too small with the idle pump
+- Seen: the first POR bench loaded VAUX with the pump itself, clock held low. At fast it stopped at 8.8 us (VDD = 0.58 V) with ngspice's timestep too small, named at the clock source's branch, with the new and the earlier ldo_startup alike.
+- Cause: not found. The pump's isolated-well junction has stopped other runs the same way (notes above).
+- Fix: the bench loads VAUX with the pump's 90 pF output filter alone, as cap_cmim, since the reset takes nothing from VAUX and the clock is idle there.

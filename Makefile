@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all logic gmid layout pictures flow flow-picture crossings dip psr10k datasheet test signoff check clean
+.PHONY: all logic gmid layout pictures flow flow-picture crossings dip clock-loss psr10k datasheet test signoff check clean
 
 # The long runs come in groups (trim 9, steady 9, startup and slow ramp 3 each) of 4 to 9
 # CPU minutes each. One and a half jobs a core (12 on 8 cores) keep the cores busy while a group
@@ -60,6 +60,14 @@ crossings: logic
 # a supply dip to 1.05 V in the MSB's settling at the slow corner
 dip: logic
 	signoff sim sweeps/dip_slow.toml dip_slow --corner slow --out build/dip
+
+# the clock stopped at 4 us and restored at 30 us, on the extracted core at code 16, at every
+# corner, about 3 CPU minutes each (CLOCK_LOSS_ILOAD=0.2e-3 for the light load)
+CLOCK_LOSS_ILOAD ?= 2e-3
+
+clock-loss: layout
+	signoff sim sweeps/clock_loss.toml clock_loss --corner tt,slow,fast --at iload=$(CLOCK_LOSS_ILOAD) \
+	    -j 2 --out build/clock_loss/$(CLOCK_LOSS_ILOAD)
 
 # supply rejection at 10 kHz on the extracted core over one 100 us tone period, about 35 CPU
 # minutes a corner (PSR10K_CORNER=slow,fast runs two corners at once, one core each)

@@ -45,7 +45,7 @@ Xff VDD VSS ff_ib VG ldo_ff
 Xdiv VOUT VSS VDD FB FB_SENSE VSS VSS VSS VSS VDD ldo_div
 Xcmp VDD VSS FB_SENSE VREF CMP_EN CMP_STROBE CMP_OUT cmp_ib ldo_cmp
 Xvdet VDD VSS VREF vd_ib VDD_OK ldo_vdet
-Xstartup VDD VSS VAUX VG VOUT su_ib RAIL_OK POR_N ldo_startup
+Xstartup VDD VSS VAUX VG VOUT su_ib RAIL_OK POR_N EA_OUT VREF ldo_startup
 Rload VOUT VSS 475
 XCload VOUT VSS cap_cmim w=365u l=365u
 

@@ -14,7 +14,7 @@ XCaux VAUX VSS cap_cmim w=245u l=245u
 
 * REGULATOR WITHOUT THE PUMP
 Xbias VDD VSS ib_ea ib_cmp ib_gd ib_su ib_vd ib_ff ldo_bias
-Xstartup VDD VSS VAUX VG VOUT ib_su rail_ok por_n ldo_startup
+Xstartup VDD VSS VAUX VG VOUT ib_su rail_ok por_n EA_OUT VREF ldo_startup
 Xvdet VDD VSS VREF ib_vd vdd_ok ldo_vdet
 Xea VDD VSS FB VREF EA_OUT ib_ea ldo_ea
 Xgd VAUX VSS EA_OUT VREF VG ib_gd rail_ok ldo_gd

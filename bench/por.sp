@@ -1,6 +1,6 @@
 power-on reset trip points on a slow supply ramp up and down
 
-* SUPPLY
+* SUPPLY AND REFERENCE
 * 0 to 0.5 V in 1 us, then up to the corner supply and back down to 0.5 V at 10 mV/us, so
 * the reset's delay of about 0.25 us moves each trip point by about 2.5 mV
 .param rate=10e3
@@ -11,6 +11,8 @@ power-on reset trip points on a slow supply ramp up and down
 Vsupply vsrc VSS pwl(0 0 1u 0.5 {tpeak} {vdd} {tpeak + 1u} {vdd} {2 * tpeak} 0.5)
 Rsupply vsrc vl 1
 Lsupply vl VDD 1n
+Vref vrefs VSS 0.4
+Rref vrefs VREF 1k
 Vground VSS 0 0
 
 * BIAS
@@ -38,11 +40,12 @@ XCf11 VAUX VSS cap_cmim w=70.7u l=70.7u
 XCf12 VAUX VSS cap_cmim w=70.7u l=70.7u
 
 * START-UP BLOCK
-Xstartup VDD VSS VAUX VG VOUT ib_su RAIL_OK POR_N ldo_startup
+Xstartup VDD VSS VAUX VG VOUT ib_su RAIL_OK POR_N EA_OUT VREF ldo_startup
 
 * NEXT STAGES
 * POR_N and RAIL_OK drive the kit gates that take them in ldo_top, VG the pass gate and
-* the gate driver's 10 pF, VOUT the bench load
+* the gate driver's 10 pF, VOUT the bench load. EA_OUT has only its route to the driver,
+* since the error amplifier is left out and the output hold keeps it at VREF.
 Xbuf_por por_n_buf POR_N VDD VSS sg13g2_buf_1
 Cw_por_n POR_N VSS 17f
 Cpin_por por_n_buf VSS 113f
@@ -55,6 +58,7 @@ XCg3 VG VSS cap_cmim w=40u l=42u
 XCg4 VG VSS cap_cmim w=40u l=42u
 Rload VOUT VSS 475
 XCload VOUT VSS cap_cmim w=365u l=365u
+Cw_ea_out EA_OUT VSS 15f
 
 .control
 set num_threads=1

@@ -15,13 +15,16 @@ set xtrtol=7
 * RUN AND WINDOWS
 * CMP_EN falling at READY kicks VOUT up by about 3 mV for 1 us, so the final window
 * is the half microsecond after that.
-* t_stop_max leaves room for READY 25 us after the ramp and the 1.5 us after it.
+* t_stop_max leaves room for READY 25 us after the ramp, the 1.5 us after it and the clock loss.
 let t_ramp_end = 10u
-let t_stop_max = 36.5u
+let t_loss = 5u
+let t_stop_max = 36.7u + t_loss
 let t_after_ready = 1.5u
 let t_window = 0.5u
 let t_step = 5n
+save v(CLK)
 .include $ROOT/bench/startup_measure.inc
+set power_up_plot = $curplot
 
 * WAVEFORM FOR THE DATASHEET
 * linearize fills zeros from the run's end to t_stop_max, so the end goes beside the waveform
@@ -30,5 +33,8 @@ linearize v(VDD) v(xtop.xcore.vaux) v(VOUT) v(READY)
 set wr_singlescale
 set wr_vecnames
 wrdata startup_wave.dat v(VDD) v(xtop.xcore.vaux) v(VOUT) v(READY)
+
+* CLOCK LOSS
+.include $ROOT/bench/clock_loss.inc
 .endc
 .end

@@ -3,7 +3,7 @@
 * BIAS AND AUXILIARY RAIL
 Xbias VDD VSS ib_ea ib_cmp ib_gd ib_su ib_vd ib_ff ldo_bias
 Xpump VDD VSS CLK VAUX ldo_pump
-Xstartup VDD VSS VAUX VG VOUT ib_su RAIL_OK POR_N ldo_startup
+Xstartup VDD VSS VAUX VG VOUT ib_su RAIL_OK POR_N EA_OUT VREF ldo_startup
 Xvdet VDD VSS VREF ib_vd VDD_OK ldo_vdet
 
 * REGULATION LOOP

@@ -1,4 +1,4 @@
-.subckt ldo_startup VDD VSS VAUX VG VOUT IB RAIL_OK POR_N
+.subckt ldo_startup VDD VSS VAUX VG VOUT IB RAIL_OK POR_N EA_OUT VREF
 
 * POWER-ON RESET
 * A long NMOS compares a tap of VDD with its threshold against a resistor load, so POR_N rises
@@ -25,10 +25,12 @@ XMdet IB VDD VAUX VAUX sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XMhys hy VDD VAUX VAUX sg13_hv_pmos w=8u l=1u ng=2 as=1.6p ad=1.52p ps=12.8u pd=11.04u
 XMhsw IB detb hy VAUX sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* VAUX-DOMAIN INVERTER
+* VAUX-DOMAIN INVERTERS
 * L = 2 um limits the crowbar current drawn from VAUX while det moves
 XMi1n detb IB VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMi1p detb IB VAUX VAUX sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMi2n railh detb VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMi2p railh detb VAUX VAUX sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * RAIL_OK TO VDD LEVEL
 * taken from det itself, so RAIL_OK stays low while VAUX is still too low to drive the inverters
@@ -42,8 +44,15 @@ XMl2p RAIL_OK rk VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 XMpre VAUX VAUX VDD VAUX sg13_hv_pmos w=10u l=0.45u ng=2 as=2p ad=1.9p ps=14.4u pd=12.76u
 
 * GATE HOLD
-* pulls VG toward VDD while the gate driver is off, so VOUT follows at VDD - Vgs
-XMhold VDD detb VG VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* While RAIL_OK is low the driver is off and this switch ties VG to VDD, from below at power-up
+* and from above when the clock stops, so VOUT sits at VDD - Vgs. Its well is on VG, the higher
+* terminal whenever the loop runs, and its gate goes to VAUX once the rail is up.
+XMhold VDD railh VG VG sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* AMPLIFIER OUTPUT HOLD
+* Ties EA_OUT to the driver's REF while RAIL_OK is low, so that the driver restarts balanced
+* rather than from a rail. Off, its gate sits 0.4 V under both terminals.
+XMea EA_OUT rk VREF VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * GATE-SOURCE CLAMP
 * two lv PMOS diodes, wells on their sources; about 1.1 V at 12 uA and slow, under 0.2 uA at the normal Vgs
@@ -57,10 +66,13 @@ Cw_ptap   ptap    VSS 2f   ; 10 um between the divider and the detector, 1 via
 Cw_pdet   pdet    VSS 2f   ; 10 um from the load to the first inverter, 1 via
 Cw_pb     pb      VSS 3f   ; 20 um to the hysteresis switch and the output inverter, 1 via
 Cw_ib     IB      VSS 8f   ; 50 um from the pin to the detector, inverter and level shift gates, 3 vias
-Cw_detb   detb    VSS 8f   ; 50 um to the hysteresis switch and the gate hold, 3 vias
-Cw_rk     rk      VSS 3f   ; 10 um from the hv to the lv inverter, 2 vias
+Cw_detb   detb    VSS 6f   ; 40 um to the hysteresis switch and the second inverter, 2 vias
+Cw_railh  railh   VSS 4f   ; 30 um to the gate hold, 1 via
+Cw_rk     rk      VSS 5f   ; 10 um from the hv to the lv inverter and 20 um to the output hold, 3 vias
 Cw_rail   RAIL_OK VSS 3f   ; 20 um to the block edge, 1 via
 Cw_vaux   VAUX    VSS 10f  ; 60 um along the detector, inverter and precharge, 4 vias
 Cw_vg     VG      VSS 5f   ; 30 um from the edge to the hold and the clamp, 2 vias
 Cw_vout   VOUT    VSS 3f   ; 20 um from the edge to the clamp, 1 via
+Cw_ea_out EA_OUT  VSS 3f   ; 20 um from the edge to the output hold, 1 via
+Cw_vref   VREF    VSS 3f   ; 20 um from the edge to the output hold, 1 via
 .ends ldo_startup

@@ -38,7 +38,12 @@ Xbuf_t3     T3         t3_a         VDD VSS sg13g2_buf_1
 Xbuf_t4     T4         t4_a         VDD VSS sg13g2_buf_1
 Xbuf_en     CMP_EN     cmp_en_a     VDD VSS sg13g2_buf_1
 Xbuf_strobe CMP_STROBE cmp_strobe_a VDD VSS sg13g2_buf_1
-Xbuf_ready  READY      ready_a      VDD VSS sg13g2_buf_4  ; drives the pin and the route beyond it
+
+* READY GATE
+* The logic is clocked, so its READY holds when the clock stops. RAIL_OK falls about 3 us
+* after the last clock edge, and the pin falls with it.
+Xready      ready_rail ready_a rail_ok_buf VDD VSS sg13g2_and2_1
+Xbuf_ready  READY      ready_rail   VDD VSS sg13g2_buf_4  ; drives the pin and the route beyond it
 
 * LOGIC INPUT PINS
 * The bridges draw no current, so the pins of the synthesised logic are placed
@@ -67,7 +72,8 @@ Cw_vdd_ok     VDD_OK     VSS 12f  ; 100 um from the supply detector, two via sta
 Cw_por_n      POR_N      VSS 17f
 Cw_ready      READY      VSS 12f  ; 100 um to the pin, two via stacks
 Cw_por_n_buf  por_n_buf   VSS 8f  ; 60 um to the reset tree, two via stacks
-Cw_rail_buf   rail_ok_buf VSS 3f  ; 10 um to the synchroniser, two via stacks
+Cw_rail_buf   rail_ok_buf VSS 6f  ; 10 um to the synchroniser and 30 um on to the READY gate, two via stacks
+Cw_ready_rail ready_rail  VSS 3f  ; 10 um from the READY gate to the pin's buffer, two via stacks
 Cw_vdd_buf    vdd_ok_buf  VSS 3f
 Cw_cmp_buf    cmp_out_buf VSS 4f  ; 20 um to the decision logic, two via stacks
 

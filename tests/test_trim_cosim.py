@@ -27,7 +27,8 @@ FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.MULTILINE)
 NAMES = (
     ["t_por", "t_rail", "t_clock_last", "t_en_rise", "t_en_fall", "t_en_rise_last",
      "t_strobe_rise_last", "t_ready", "t3_bridge_start", "t4_bridge_start", "t4_reset_drop",
-     "en_reset_max", "strobe_reset_max", "ready_reset_max", "ready_end", "vdd_end"]
+     "en_reset_max", "strobe_reset_max", "ready_reset_max", "ready_end", "vdd_end",
+     "t_rail_fall", "t_ready_fall", "ready_logic_last", "ready_last"]
     + [f"t_strobe_rise{i}" for i in range(1, 6)]
     + [f"t_strobe_fall{i}" for i in range(1, 6)]
     + [f"t{i}_reset_max" for i in range(4)]
@@ -131,6 +132,12 @@ class TrimCosim(unittest.TestCase):
         self.assertEqual(logic_code(self.figures, "end"), TARGET_CODE)
         self.assertGreater(self.figures["ready_end"], 0.9 * VDD)
         self.assertAlmostEqual(self.figures["vdd_end"], VDD, delta=0.01)
+
+    def test_ready_falls_with_rail_ok(self):
+        delay = self.figures["t_ready_fall"] - self.figures["t_rail_fall"]
+        self.assertTrue(0 < delay < LATENCY_MAX, f"READY falls {delay * 1e9:.2f} ns after RAIL_OK")
+        self.assertGreater(self.figures["ready_logic_last"], 0.9 * VDD)
+        self.assertLess(self.figures["ready_last"], 0.1 * VDD)
 
     def test_reset_values(self):
         self.assertAlmostEqual(self.figures["t4_bridge_start"], VDD, delta=1e-3)

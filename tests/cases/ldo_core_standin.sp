@@ -10,9 +10,11 @@ Cdecap  VDD    VSS 100p
 
 * POWER-ON RESET AND RAIL DETECTOR
 * POR_N follows VDD above 0.9 V, and RAIL_OK and VDD_OK above 0.1 V below the corner supply.
+* RAIL_OK falls again at t_rail_drop, as it does when the clock stops.
 Bpor  por_src  VSS V = V(VDD,VSS) * 0.5 * (1 + tanh((V(VDD,VSS) - 0.9) / ({edge})))
 Rpor  por_src  POR_N 1k
 Brail rail_src VSS V = V(VDD,VSS) * 0.5 * (1 + tanh((V(VDD,VSS) - ({vdd} - 0.1)) / ({edge})))
++                   * 0.5 * (1 - tanh((time - {t_rail_drop}) / 1n))
 Rrail rail_src RAIL_OK 1k
 Bvdd  vdd_src  VSS V = V(VDD,VSS) * 0.5 * (1 + tanh((V(VDD,VSS) - ({vdd} - 0.1)) / ({edge})))
 Rvdd  vdd_src  VDD_OK 1k

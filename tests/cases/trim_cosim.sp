@@ -1,6 +1,6 @@
 Trim logic co-simulation through ldo_top with a stand-in core
 
-.param vdd=1.2 target_code=22
+.param vdd=1.2 target_code=22 t_rail_drop=23.45u
 .lib cornerMOSlv.lib mos_tt
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/tests/cases/ldo_core_standin.sp
@@ -25,7 +25,7 @@ set num_threads=1
 * The default of 7 moves the event times here by less than 0.1 ns.
 set xtrtol=7
 save v(vdd) v(ready) v(xtop.clk_buf) v(xtop.por_n) v(xtop.rail_ok) v(xtop.cmp_en) v(xtop.cmp_strobe)
-+ v(xtop.t0) v(xtop.t1) v(xtop.t2) v(xtop.t3) v(xtop.t4) v(xtop.t3_a) v(xtop.t4_a)
++ v(xtop.t0) v(xtop.t1) v(xtop.t2) v(xtop.t3) v(xtop.t4) v(xtop.t3_a) v(xtop.t4_a) v(xtop.ready_a)
 tran 10n 23.5u
 
 * EVENT TIMES
@@ -72,6 +72,13 @@ meas tran t4_end find v(xtop.t4) at=23.4u
 meas tran ready_end find v(ready) at=23.4u
 meas tran vdd_end find v(vdd) at=23.4u
 
+* RAIL_OK FALLING AFTER READY
+* The pin follows RAIL_OK through the READY gate while the logic's own READY stays high.
+meas tran t_rail_fall when v(xtop.rail_ok)=0.6 fall=1 from=23.4u
+meas tran t_ready_fall when v(ready)=0.6 fall=1 from=23.4u
+meas tran ready_logic_last find v(xtop.ready_a) at=23.5u
+meas tran ready_last find v(ready) at=23.5u
+
 echo RESULTS
 print t_por t_rail t_clock_last t_en_rise t_en_fall t_en_rise_last
 print t_strobe_rise1 t_strobe_rise2 t_strobe_rise3 t_strobe_rise4 t_strobe_rise5
@@ -80,5 +87,6 @@ print t_strobe_rise_last t_ready t3_bridge_start t4_bridge_start
 print t0_reset_max t1_reset_max t2_reset_max t3_reset_max t4_reset_drop
 print en_reset_max strobe_reset_max ready_reset_max
 print t0_end t1_end t2_end t3_end t4_end ready_end vdd_end
+print t_rail_fall t_ready_fall ready_logic_last ready_last
 .endc
 .end

@@ -175,3 +175,13 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 - Seen: the first POR bench loaded VAUX with the pump itself, clock held low. At fast it stopped at 8.8 us (VDD = 0.58 V) with ngspice's timestep too small, named at the clock source's branch, with the new and the earlier ldo_startup alike.
 - Cause: not found. The pump's isolated-well junction has stopped other runs the same way (notes above).
 - Fix: the bench loads VAUX with the pump's 90 pF output filter alone, as cap_cmim, since the reset takes nothing from VAUX and the clock is idle there.
+
+## Output unregulated with READY high when the clock stops
+- Seen: on the extracted core at code 16 and 2 mA with the clock stopped at 4 us and restored at 30 us (sweeps/clock_loss.sp, signoff sim, 2026-12-25), RAIL_OK fell 3.13 us after the last clock edge at slow and 2.16 us at fast. VG then drifted to 1.66 V at slow and 1.17 V at fast, and VOUT to 1.098 V (1.105 V at most) and 0.869 V by 30 us. When the clock came back VOUT fell to 0.628 V at slow and rose to 1.062 V at fast before it settled. READY is a flip-flop clocked by CLK, so it stayed high throughout.
+- Cause: RAIL_OK low turns the gate driver off, and nothing set VG's level. The hold device was an NMOS from VDD, which cannot pull a gate that sits above VDD down, so VG floated on its capacitors, with the error amplifier's output, which runs to a rail once the loop is open, coupled in through C_c.
+- Fix: the hold is an hv PMOS from VDD with its well on VG and its gate driven from a second VAUX-domain inverter, so VG is tied to VDD whenever RAIL_OK is low, from below at power-up and from above when the clock stops. VOUT then sits at VDD - Vgs: 0.68, 0.81 and 0.99 V at slow, tt and fast at 2 mA, and 0.74, 0.88 and 1.085 V at 0.2 mA, where the fast corner is above 1.0 V. READY at the pin is the logic's READY and RAIL_OK through a kit gate (sg13g2_and2_1) in ldo_top.
+
+## Clock return: VOUT jumped with the gate held at VDD
+- Seen: with the PMOS hold alone, the same runs held VOUT at 0.68 V (slow) and 0.99 V (fast) during the loss, but on the clock's return VOUT rose to 1.066 V at slow and fell to 0.565 V at fast.
+- Cause: with the loop open the error amplifier's output went to a rail, low at slow where VOUT sat under its target and high at fast where it sat above. When RAIL_OK rose the driver started from that rail and slewed VG until the Miller capacitor brought EA_OUT back to REF, 0.4 V away at slow and 0.9 V at fast.
+- Fix: an lv NMOS in ldo_startup ties EA_OUT to VREF, the driver's REF, while RAIL_OK is low, so the driver restarts balanced. VOUT now stays within 0.678 to 0.964 V at slow and 0.945 to 0.987 V at fast after the return, and settles within 10 mV in 2.1 and 0.6 us.

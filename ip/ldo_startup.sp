@@ -45,8 +45,9 @@ XMpre VAUX VAUX VDD VAUX sg13_hv_pmos w=10u l=0.45u ng=2 as=2p ad=1.9p ps=14.4u 
 
 * GATE HOLD
 * While RAIL_OK is low the driver is off and this switch ties VG to VDD, from below at power-up
-* and from above when the clock stops, so VOUT sits at VDD - Vgs. Its well is on VG, the higher
-* terminal whenever the loop runs, and its gate goes to VAUX once the rail is up.
+* and from above when the clock stops, so VOUT sits at VDD - Vgs. Its gate goes to VAUX once the
+* rail is up. Its well is on VG, which the loop holds above VDD except at light load at fast,
+* where the well sits up to 0.14 V under VDD.
 XMhold VDD railh VG VG sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * AMPLIFIER OUTPUT HOLD

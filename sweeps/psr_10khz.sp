@@ -2,8 +2,8 @@ LDO core at code 16 with the pump running: supply rejection at 10 kHz
 .include $ROOT/ip/ldo_core.sp
 
 * RUN PLAN
-* One supply tone from 1 us, read over exactly one of its periods from 1 us after the onset
-* (2 to 102 us at 10 kHz, which also holds 1000 clock periods). Ronset and Rtone carry the
+* One supply tone from 1 us, read over exactly one of its periods from 2 us after the onset
+* (3 to 103 us at 10 kHz, which also holds 1000 clock periods), as the steady bench waits. Ronset and Rtone carry the
 * onset in us and the tone in Hz into the control block.
 * The tone is 10 mV, five times the steady bench's, because the loop's gain at 10 kHz leaves
 * only tens of microvolts at VOUT, and that must stand well above the solver's error on VOUT
@@ -43,7 +43,7 @@ set num_threads=1
 save v(VOUT) v(VDD) v(xcore.vaux) v(rail_ok)
 let tone_start = @ronset[resistance] * 1e-6
 let tone_freq = @rtone[resistance]
-let window_start = tone_start + 1e-6
+let window_start = tone_start + 2e-6
 let window_length = 1 / tone_freq
 let stop_time = window_start + window_length
 tran 0.5n $&stop_time 0 0.5n

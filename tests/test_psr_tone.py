@@ -14,7 +14,7 @@ import psr_tone  # noqa: E402
 TONE = 10e3
 STEP = 5e-9
 TONE_START = 1e-6
-WINDOW_START = 2e-6
+WINDOW_START = 3e-6
 LENGTH = 100e-6
 
 

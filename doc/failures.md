@@ -147,9 +147,25 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 - Fix: flow/timing.tcl counts only the unannotated drivers that drive a net, and the script fails on any of those.
 
 ## Steady bench: supply tones below 1 MHz read low
-- Seen: at tt and 2 mA the steady bench reads 38.5 dB of rejection at 100 kHz, against 50.0 dB from a single 10 mV tone at 100 kHz on the same core (sweeps/psr_10khz.sp run at 100 kHz, 2026-12-25) and 50.4 dB from the model. Its other tones below 1.5 MHz scatter between 37 and 51 dB, while the model gives a smooth 42 to 62 dB.
-- Cause: not proven. The likeliest is mixing in the pump: the 9.9, 19.9, 49.9 and 99.9 MHz supply tones each lie 100 kHz from a harmonic of the 10 MHz clock, so their products with the clock land on the 100 kHz tone, and other products land on the grid too.
-- Fix: none in the bench, because the error reads the rejection low and the row's least tone lies at 19.9 to 49.9 MHz. The model and the single-tone runs give the band below 1 MHz.
+- Seen: at tt and 2 mA the steady bench read 38.5 dB of rejection at 100 kHz, against 50.0 dB from a single 10 mV tone at 100 kHz on the same core (sweeps/psr_10khz.sp run at 100 kHz, 2026-12-25) and 50.4 dB from the model. Its other tones below 1.5 MHz scattered between 37 and 51 dB.
+- Cause: the loop injection, not the pump. Runs of the steady deck at tt and 2 mA on the extracted core (2026-12-25): with the supply tones moved off the clock's harmonics (no two at the same distance from one), the 100 kHz tone still read 38.8 dB. With the injection removed it read 48.6 dB and 300 kHz read 61.5 dB. With the injection on and the 100 kHz supply tone alone, VOUT held 10 to 13 uV in every odd 100 kHz bin, where no tone was. Two effects add up. The window opened 1 us after the tones started, under two closed-loop time constants at the 0.48 MHz crossover, so the injection's onset transient leaked across the bins: with the window 1 us later the lone tone read 50.6 dB and the empty bins held 0.2 to 0.7 uV. The 2 mV injection also mixes with the supply tones in the loop, and its products (an odd multiple of 100 kHz plus or minus an even one) fall on the supply tones: 300 kHz read 41.5, 51.7 and 55.7 dB at 2, 0.5 and 0.25 mV of injection.
+- Fix: the window opens 2 us after the tones, the injection is 0.25 mV in the runs that carry supply tones (2 mV in the 0.5 mA run, which has none), and the supply tones keep distinct distances from the clock's harmonics. At tt and 2 mA the 100 kHz tone reads 50.17 dB, against 50.04 dB from the single tone, and the least tone, the phase margin and the ripple moved by under 0.02 dB, 0.2 degrees and 0.1 uV. The 300 kHz tone still reads 6 dB under the run without injection, at 3.3 uV of response.
+
+## Pump: supply ring sets the benches' time step
+- Seen: in a 3 us copy of the loadstep deck at tt, 85% of the time points fell in the 8 ns after each clock edge, at about 0.1 ns apart. With the bench's 1 nH supply inductance cut to 1 pH the run took 3455 points instead of 6205.
+- Cause: the pump's 22 pF supply decoupling rings with the supply's 1 ohm and 1 nH near 1 GHz after every plate edge, and decays over about 8 ns.
+- Fix: 3.2 ohm of rsil in series with the decoupling damps the ring, and a smaller predriver stage slows the plate edges from 0.1 to 0.2 ns, so the spike that starts the ring is smaller. The resistor alone (3 to 10 ohm) cut the points by a third but raised the supply spike from 33 to 38 to 72 mV p-p; with the slower edges the spike is 19 mV p-p and the deck takes 3817 points. On the pump bench VAUX is 2.2604, 2.1849 and 2.4379 V at tt, slow and fast (2.2609, 2.186 and 2.439 V before) and the supply current 55.1 uA at tt (55.7 before). The loadstep bench at tt takes 78.6 CPU-s against 108.5 with the same figures, and the steady bench at tt and 2 mA reads the same rejection within 0.01 dB with 0.056 mV p-p of ripple (0.094 before) in 164 CPU-s against 252.
+- Not kept: plate edges of 0.5 to 0.9 ns from a predriver of 0.5/0.5 um, which took the supply spike to 10 mV p-p but raised the pump's supply current from 55 to 80 uA at tt, because the output stage conducts from both rails while its gate moves slowly.
+
+## Power-up benches: timestep too small at trtol 28
+- Seen: with the XSPICE trtol raised from 7 to 28 (as in the steady bench) the trim bench at tt stopped at 2.70 us, and with the damped pump the startup bench at slow and fast stopped at 4.97 us and 22.0 us, each with ngspice's timestep too small at the inner junction of the pump's isolbox.
+- Cause: not found, as for the earlier notes on that junction. The stops move with the step sequence: the slow deck run to 7 us instead of 36.5 us passed 4.97 us.
+- Fix: trtol 14 in the startup, trim and slow-ramp benches. It gave the figures of trtol 7 within 0.01 mV at tt in a quarter less time, and every power-up run of the CI ran to its end.
+
+## Trim bench: VAUX precharged gives no earlier search
+- Seen: the trim bench with VAUX started at 2.2 V (an .ic at t = 0) raised RAIL_OK at 2.21 us, as the bench without it did.
+- Cause: RAIL_OK waits for the bias block's start-up current on the 1 us ramp, not for the pump.
+- Fix: none needed. The bench keeps the pump's charge-up, which the startup bench shows as well.
 
 ## Model: feed-forward capacitor at a tenth not caught
 - Seen: the first planted fault for the model drew C_x at a tenth of its area. The model followed it (least rejection at 2 mA from 27.7 to 20.6 dB at tt and from 28.2 to 20.1 dB at fast, agreeing with its own transistor tone within 0.2 dB), but no row failed, because the model_psr row asks for 20 dB.

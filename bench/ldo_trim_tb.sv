@@ -7,11 +7,14 @@ module ldo_trim_tb;
     localparam real PERIOD = 100.0;            // 10 MHz
     localparam integer SETTLE_CLOCKS = 32;
     localparam integer BIT_CLOCKS = 20;
-    localparam integer STROBE_CLOCK = BIT_CLOCKS - 2;  // strobe high in the 19th clock of a bit
+    localparam integer STROBE_CLOCK = BIT_CLOCKS - 4;  // strobe high in the 17th clock of a bit
     localparam integer LOST_CLOCKS = 16;       // vdd_ok low this long in a row stops the search
     localparam integer SEARCH_CLOCKS = 5 * BIT_CLOCKS;
     localparam integer RUN_CLOCKS = 2 + SETTLE_CLOCKS + SEARCH_CLOCKS + 6;
     localparam real RECOVER = 1000.0;          // VOUT back in 1 us after vdd_ok returns
+    localparam real DETECT_DELAY = 150.0;      // vdd_ok follows the supply this late
+    localparam integer CHATTER_CLOCKS = 1000;
+    localparam integer CHATTER_PERIOD = 20;    // one low clock in every 20
 
     localparam integer M_SETTLE = 0;
     localparam integer M_SEARCH = 1;
@@ -20,6 +23,7 @@ module ldo_trim_tb;
     logic       clk = 1'b0;
     logic       por_n;
     logic       rail_ok = 1'b0;
+    logic       supply_ok = 1'b0;              // supply above the detector's trip
     logic       vdd_ok = 1'b0;
     logic       cmp = 1'bx;
     logic [4:0] trim;
@@ -54,6 +58,9 @@ module ldo_trim_tb;
     integer ref_repeats = 0;
     integer ref_restarts = 0;
     logic   checking = 1'b0;
+    logic   holding = 1'b0;                    // the search must hold, in a periodic chatter
+    logic [4:0] held_trim;
+    logic   held_en;
 
     ldo_trim dut (
         .clk        (clk),
@@ -69,18 +76,24 @@ module ldo_trim_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
+    // SUPPLY DETECTOR MODEL
+    // vdd_ok is the supply level delayed by DETECT_DELAY both ways, so a dip keeps
+    // its length and VOUT sags that long before vdd_ok falls.
+    always @(supply_ok) vdd_ok <= #(DETECT_DELAY) supply_ok;
+
     // COMPARATOR MODEL
     // The output is unknown from the strobe until the latch resolves and while
     // the comparator is disabled, so a decision taken at any other edge fails.
-    // A supply dip pulls VOUT down: while vdd_ok is low, and for RECOVER after it
-    // returns, the comparator reads the output as below target, so the bit under
-    // test would be kept wrongly. A clean search ends at the target code.
+    // A supply dip pulls VOUT down: from the supply's fall, DETECT_DELAY ahead of
+    // vdd_ok, until RECOVER after vdd_ok returns, the comparator reads the output
+    // as below target, so the bit under test would be kept wrongly. A clean search
+    // ends at the target code.
     // With chatter set, the two codes either side of the trip are answered from
     // the pattern, by strobe number, and the output toggles before it settles.
     always @(posedge vdd_ok) vdd_rise = $realtime;
 
     function automatic logic sagging();
-        return vdd_ok !== 1'b1 || $realtime - vdd_rise < RECOVER;
+        return supply_ok !== 1'b1 || vdd_ok !== 1'b1 || $realtime - vdd_rise < RECOVER;
     endfunction
 
     function automatic logic near_trip(input integer code);
@@ -228,6 +241,23 @@ module ldo_trim_tb;
             check_outputs("edge");
     end
 
+    // HOLD CHECK
+    // A periodic chatter must leave READY low, the code and cmp_en where they were
+    // and no output unknown.
+    always @(posedge clk) begin
+        #1;
+        if (holding) begin
+            checks = checks + 1;
+            if (ready !== 1'b0 || (^{trim, cmp_en, cmp_strobe}) === 1'bx
+                    || trim !== held_trim || cmp_en !== held_en) begin
+                failures = failures + 1;
+                if (failures <= 20)
+                    $display("HOLD FAIL t=%0t: trim=%b/%b cmp_en=%b/%b cmp_strobe=%b ready=%b",
+                             $time, trim, held_trim, cmp_en, held_en, cmp_strobe, ready);
+            end
+        end
+    end
+
     // STIMULUS HELPERS
     task automatic wait_clocks(input integer count);
         repeat (count) @(posedge clk);
@@ -244,17 +274,18 @@ module ldo_trim_tb;
     task automatic set_supply(input logic level);
         begin
             @(negedge clk);
-            #30 vdd_ok = level;
+            #30 supply_ok = level;
         end
     endtask
 
-    // vdd_ok low on exactly `clocks` rising edges, from the next falling edge
+    // The supply low on exactly `clocks` rising edges, from the next falling edge.
+    // vdd_ok follows 150 ns later, 30 ns after a rising edge, and is low on as many.
     task automatic supply_dip(input integer clocks);
         begin
             @(negedge clk);
-            #30 vdd_ok = 1'b0;
+            #30 supply_ok = 1'b0;
             repeat (clocks) @(negedge clk);
-            #30 vdd_ok = 1'b1;
+            #30 supply_ok = 1'b1;
         end
     endtask
 
@@ -310,7 +341,7 @@ module ldo_trim_tb;
             ref_restarts = 0;
             check_outputs("por");
             rail_ok = 1'b0;
-            vdd_ok = 1'b1;
+            supply_ok = 1'b1;
             wait_clocks(3);
             @(negedge clk);
             #10 por_n = 1'b1;
@@ -402,9 +433,10 @@ module ldo_trim_tb;
         end
     endtask
 
-    // One dip of vdd_ok on the first try of bit `b`, starting so that its first
-    // low clock is clock `k` + 1 of the bit: 17 puts the supply low when the
-    // strobe rises, 18 just after the comparator has latched, 9 in mid-settling.
+    // One supply dip on the first try of bit `b`, falling 20 ns before the edge
+    // that leaves the bit at clock `k` + 1. At STROBE_CLOCK - 1 VOUT sags just
+    // before the strobe while vdd_ok falls only two clocks after it, at
+    // STROBE_CLOCK just after the comparator has latched, and at 9 in mid-settling.
     task automatic dip_in_bit(input string where, input integer code, input integer b,
                               input integer k, input integer clocks);
         string name;
@@ -414,15 +446,15 @@ module ldo_trim_tb;
             set_rail(1'b1);
             wait_bit_clock(b, k);
             supply_dip(clocks);
-            wait_clocks(2);
+            wait_clocks(4);
             #2 check_restarted(name, clocks >= LOST_CLOCKS);
             wait_search_end();
             check_result(name);
         end
     endtask
 
-    // One dip of vdd_ok in the settling wait. The synchroniser delays it by two
-    // clocks, so a dip after wait clock 29 reaches the count in its last clock.
+    // One supply dip in the settling wait. The detector and the synchroniser delay
+    // it by four clocks, so a dip after wait clock 27 reaches the count in its last clock.
     task automatic dip_in_wait(input string where, input integer code, input integer k,
                                input integer clocks);
         string name;
@@ -453,6 +485,52 @@ module ldo_trim_tb;
                 repeat (run) @(negedge clk);
                 spent = spent + 3 + run;
             end
+        end
+    endtask
+
+    // vdd_ok low on one clock in every 20 for 1000 clocks, from clock `k` of bit `b`,
+    // or of the settling wait when `b` is -1. Every bit's 20 clocks then see one low
+    // clock and no run of 16 restarts the search, so the search holds.
+    // Defined outcome: while the chatter lasts, READY stays low, no output is
+    // unknown, and the code and cmp_en do not move. Once it stops, the search ends on
+    // the code of a clean search with READY high within RUN_CLOCKS of the last low
+    // clock, the time of a whole search from power-up.
+    task automatic periodic_chatter(input string where, input integer code, input integer b,
+                                    input integer k);
+        string name;
+        integer dip;
+        integer clocks;
+        begin
+            name = $sformatf("periodic supply chatter %s", where);
+            power_on_reset(code);
+            set_rail(1'b1);
+            if (b < 0)
+                wait_settle_clock(k);
+            else
+                wait_bit_clock(b, k);
+            held_trim = trim;
+            held_en = cmp_en;
+            holding = 1'b1;
+            for (dip = 0; dip < CHATTER_CLOCKS / CHATTER_PERIOD; dip = dip + 1) begin
+                if (dip > 0)
+                    repeat (CHATTER_PERIOD - 2) @(negedge clk);
+                supply_dip(1);
+            end
+            holding = 1'b0;
+
+            clocks = 0;
+            while (ready !== 1'b1 && clocks < 2 * RUN_CLOCKS) begin
+                @(posedge clk);
+                #1 clocks = clocks + 1;
+            end
+            checks = checks + 1;
+            if (clocks > RUN_CLOCKS) begin
+                failures = failures + 1;
+                $display("CHATTER END FAIL %s: READY not high %0d clocks after the chatter",
+                         name, clocks);
+            end
+            wait_clocks(4);
+            check_result($sformatf("%s, READY %0d clocks after it", name, clocks));
         end
     endtask
 
@@ -547,7 +625,7 @@ module ldo_trim_tb;
         set_rail(1'b1);
         wait_clocks(2 + SETTLE_CLOCKS + 45);
         set_supply(1'b0);
-        wait_clocks(20);
+        wait_clocks(22);
         #2 check_restarted("supply drop in search", 1'b1);
         set_supply(1'b1);
         wait_clocks(RUN_CLOCKS);
@@ -582,7 +660,7 @@ module ldo_trim_tb;
         for (n = 0; n < 4; n = n + 1) begin
             length = n == 0 ? 1 : n == 1 ? 8 : n == 2 ? 15 : 16;
             dip_in_wait("mid wait", 22, SETTLE_CLOCKS / 2 - 3, length);
-            dip_in_wait("end of wait", 11, SETTLE_CLOCKS - 3, length);
+            dip_in_wait("end of wait", 11, SETTLE_CLOCKS - 5, length);
         end
 
         // vdd_ok chattering near its trip during the wait, then during the search
@@ -599,6 +677,11 @@ module ldo_trim_tb;
         supply_chatter(200);
         wait_search_end();
         check_result("supply chatter in search");
+
+        // vdd_ok low one clock in every 20, from the wait, bit 3 and bit 0
+        periodic_chatter("in settling", 13, -1, 4);
+        periodic_chatter("at bit 3", 18, 3, 5);
+        periodic_chatter("at bit 0", 22, 0, 5);
 
         // rail_ok falls during a dip in the search: the search starts again at once
         power_on_reset(27);

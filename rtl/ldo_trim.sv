@@ -20,7 +20,7 @@ module ldo_trim (
 
     localparam logic [4:0] MID_CODE     = 5'b10000;
     localparam logic [4:0] SETTLE_LAST  = 5'd31;   // 32 clocks
-    localparam logic [4:0] STROBE_COUNT = 5'd17;   // strobe high in clock 19
+    localparam logic [4:0] STROBE_COUNT = 5'd15;   // strobe high in clock 17
     localparam logic [4:0] BIT_LAST     = 5'd19;   // 20 clocks a bit
     localparam logic [3:0] LOW_LAST     = 4'd15;   // the 16th clock of vdd_ok low in a row
 
@@ -62,6 +62,9 @@ module ldo_trim (
     // A dip lowers VOUT, and a strobe in it would set the bit under test wrongly,
     // so a bit that saw vdd_ok low on any of its 20 clocks is tried again. Only a
     // supply lost for 16 clocks in a row, or the rail, stops the search.
+    // VOUT starts to fall before the detector answers, and the synchroniser adds two
+    // clocks, so the strobe is placed three clocks before the bit's end. The bit then
+    // also counts the vdd_ok samples of the two clocks after its strobe.
     always_ff @(posedge clk or negedge por_n) begin
         if (!por_n) begin
             low_count <= '0;

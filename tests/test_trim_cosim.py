@@ -20,7 +20,7 @@ RAIL_MARGIN = 10e-9                      # RAIL_OK crossing kept away from a clo
 
 # clock edges counted from the first one after RAIL_OK, which is edge 1
 EDGE_CMP_EN_RISE = 2 + 32
-EDGE_STROBE_RISE = 2 + 32 + 18           # strobe high in the 19th clock of a bit
+EDGE_STROBE_RISE = 2 + 32 + 16           # strobe high in the 17th clock of a bit
 EDGE_SEARCH_END = 2 + 32 + 100
 
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.MULTILINE)

@@ -107,6 +107,11 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 - Cause: vdd_ok passes the two-flop synchroniser, so a dip that starts at the strobe reached the logic only after the bit's last clock, when the bit was already kept.
 - Fix: the strobe moved from the bit's 20th clock to its 19th, so the synchronised vdd_ok of the strobe's own clock still falls inside the bit. All dip cases now end at the code of a clean search (logic bench, bench/ldo_trim_tb.sv).
 
+## Trim logic: a dip just before the strobe charged to the next bit
+- Seen: once the logic bench's detector model let VOUT sag 150 ns before vdd_ok fell, 16 dip cases that start 20 ns before a bit's strobe ended on a wrong code with READY high, one or more at every bit (logic bench with the strobe in the 19th clock).
+- Cause: the last vdd_ok sample counted against a bit was the one taken at its strobe edge. The detector answers after VOUT has begun to fall, so the dip reached the synchroniser after that edge and was charged to the next bit.
+- Fix: the strobe is in the bit's 17th clock, so each bit's 20 synchronised samples reach two clocks past its strobe and a dip that starts just before it repeats the bit. VOUT now settles for 16 clocks after a code change instead of 18. All dip cases end at the code of a clean search.
+
 ## Trimmed output 0 to 2 mV low
 - Seen: the first cut's 12 startup runs trimmed to between -1.9 and +0.1 mV of 0.95 V.
 - Cause: the last SAR decision compared at the code-16 tap itself, so the kept code was the one just below the target.

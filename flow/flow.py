@@ -20,6 +20,10 @@ CORNERS = {
     "fast": ("sg13g2_stdcell_fast_1p32V_m40C.lib", "min"),
 }
 
+# typical Liberty for the logic's power, beside the quiescent current at tt
+POWER_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+POWER_VDD = 1.2
+
 # hang guard for the whole flow
 FLOW_TIMEOUT = 3600
 
@@ -123,6 +127,50 @@ def klayout_violations(path):
     return len(root.findall("items/item"))
 
 
+# POWER REPORT
+POWER_NUMBER = r"(-?\d+(?:\.\d+)?(?:e[-+]\d+)?)"
+POWER_ROW = re.compile(rf"^(\w+)\s+{POWER_NUMBER}\s+{POWER_NUMBER}\s+{POWER_NUMBER}\s+{POWER_NUMBER}"
+                       r"\s+-?\d+(?:\.\d+)?%$")
+POWER_HEADER = (re.compile(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total$"),
+                re.compile(r"^Power\s+Power\s+Power\s+Power \(Watts\)$"))
+POWER_SHARES = re.compile(r"^(\d+(?:\.\d+)?%\s*){3}$")
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+
+
+def logic_power(path):
+    """Total power in watts from OpenSTA's report_power, checked against its own columns."""
+    lines = [line.strip() for line in read_report(path).splitlines() if line.strip()]
+    if len(lines) < 2 or not all(pattern.match(line) for pattern, line in zip(POWER_HEADER, lines)):
+        raise ReportError(f"{path}: no report_power header in watts")
+    rows = {}
+    for line in lines[2:]:
+        if set(line) == {"-"} or POWER_SHARES.match(line):
+            continue
+        match = POWER_ROW.match(line)
+        if not match or match.group(1) in rows:
+            raise ReportError(f"{path}: unparsed line: {line}")
+        rows[match.group(1)] = [float(value) for value in match.groups()[1:]]
+    if set(rows) != set(POWER_GROUPS) | {"Total"}:
+        raise ReportError(f"{path}: groups {sorted(rows)}, expected {sorted(POWER_GROUPS)} and Total")
+    for name, (internal, switching, leakage, total) in rows.items():
+        if abs(internal + switching + leakage - total) > 1e-4 * abs(total) + 1e-15:
+            raise ReportError(f"{path}: {name} components do not add up to its total")
+    for column in range(4):
+        groups = sum(rows[name][column] for name in POWER_GROUPS)
+        if abs(groups - rows["Total"][column]) > 1e-4 * abs(rows["Total"][column]) + 1e-15:
+            raise ReportError(f"{path}: the groups do not add up to the total")
+    total = rows["Total"][3]
+    if total <= 0:
+        raise ReportError(f"{path}: total power {total} W")
+    return total
+
+
+def logic_figures(path, vdd=POWER_VDD):
+    """The logic's power in uW and its supply current in uA."""
+    power = logic_power(path)
+    return power * 1e6, power / vdd * 1e6
+
+
 # FLOW
 def flow_environment():
     env = dict(os.environ)
@@ -196,6 +244,28 @@ def time_corner(env, corner):
     return worst_slack(timing_env["TIMING_REPORT"])
 
 
+# POWER
+# Typical Liberty and the nominal extraction, with the activity of the state after READY
+# (flow/power.tcl).
+def power_after_search(env):
+    results = stage_dir("results")
+    out = WORK_HOME / "power"
+    out.mkdir(parents=True, exist_ok=True)
+    power_env = dict(env,
+                     POWER_LIBERTY=f"{env['FLOW_HOME']}/platforms/{PLATFORM}/lib/{POWER_LIBERTY}",
+                     POWER_NETLIST=str(results / "6_final.v"),
+                     POWER_SPEF=str(results / "6_final.spef"),
+                     POWER_SDC=str(FLOW_DIR / "ldo_trim.sdc"),
+                     POWER_REPORT=str(out / "power.rpt"))
+    for name in ("POWER_LIBERTY", "POWER_NETLIST", "POWER_SPEF"):
+        if not Path(power_env[name]).is_file():
+            raise ReportError(f"missing {power_env[name]}")
+    Path(power_env["POWER_REPORT"]).unlink(missing_ok=True)
+    command = ["sta", "-no_init", "-no_splash", "-exit", str(FLOW_DIR / "power.tcl")]
+    run_tool(command, power_env, out / "power.log", out, 600)
+    return logic_figures(power_env["POWER_REPORT"])
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--no-flow", action="store_true", help="check the last flow run again")
@@ -217,6 +287,7 @@ def main():
         if routed != router:
             raise ReportError(f"5_route_drc.rpt lists {routed} violations, the router's log {router}")
         violations = routed + antenna + klayout_violations(run_drc(env))
+        power_uw, current_ua = power_after_search(env)
     except (ReportError, RuntimeError, OSError, subprocess.TimeoutExpired) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -224,6 +295,8 @@ def main():
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"violations = {violations}")
+    print(f"logic_power_uw = {power_uw:.3f}")
+    print(f"logic_current_ua = {current_ua:.3f}")
     return 0
 
 

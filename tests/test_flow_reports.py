@@ -87,5 +87,32 @@ class KlayoutViolations(unittest.TestCase):
                 flow.klayout_violations(foreign)
 
 
+class LogicPower(unittest.TestCase):
+
+    def test_known_answer(self):
+        self.assertEqual(flow.logic_power(CASES / "flow_power.rpt"), 2.148488e-05)
+        power_uw, current_ua = flow.logic_figures(CASES / "flow_power.rpt", vdd=1.2)
+        self.assertAlmostEqual(power_uw, 21.48488, places=5)
+        self.assertAlmostEqual(current_ua, 17.90407, places=4)
+
+    def test_garbled_missing_and_foreign_fail(self):
+        for name in ("flow_power_garbled.rpt", "flow_no_such_report.rpt", "flow_setup_one.rpt"):
+            with self.subTest(name=name), self.assertRaises(flow.ReportError):
+                flow.logic_power(CASES / name)
+
+    def test_total_against_its_groups(self):
+        # the Total row's internal power doubled, each row still adding up across
+        with self.assertRaises(flow.ReportError):
+            flow.logic_power(CASES / "flow_power_unbalanced.rpt")
+
+    def test_truncated_report_fails(self):
+        lines = (CASES / "flow_power.rpt").read_text().splitlines(True)
+        with tempfile.TemporaryDirectory() as folder:
+            truncated = Path(folder) / "power.rpt"
+            truncated.write_text("".join(line for line in lines if not line.startswith("Total")))
+            with self.assertRaises(flow.ReportError):
+                flow.logic_power(truncated)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,8 +1,8 @@
 .subckt ldo_vdet VDD VSS VREF IB VDD_OK
 
 * SUPPLY DIVIDER
-* VDD_OK is high while 5/13.98 of VDD is above VREF, from 1.118 V up.
-* There is no hysteresis switch, because one made ngspice lose convergence during the ramp at fast.
+* VDD_OK rises when 5/14.04 of VDD passes VREF (1.123 V). xmh then shorts most of xrh,
+* so it falls only when 5/13.86 of VDD falls under VREF (1.109 V).
 xrb1 div sb1 VSS rppd w=1u l=80u
 xrb2 sb1 sb2 VSS rppd w=1u l=80u
 xrb3 sb2 sb3 VSS rppd w=1u l=80u
@@ -16,8 +16,9 @@ xrt5 st5 st4 VSS rppd w=1u l=80u
 xrt6 st6 st5 VSS rppd w=1u l=80u
 xrt7 st7 st6 VSS rppd w=1u l=80u
 xrt8 st8 st7 VSS rppd w=1u l=80u
-xrt9 top st8 VSS rppd w=1u l=58u ; 0.725 unit
-xrh VDD top VSS rppd w=1u l=20u ; 0.25 unit
+xrt9 top st8 VSS rppd w=1u l=67u ; 0.8375 unit
+xrh VDD top VSS rppd w=1u l=16u ; 0.2 unit
+xmh top okb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.8p ad=0.76p ps=6.4u pd=5.52u ; 0.46 to 0.59 kOhm on over the corners, an eighth of xrh, so the falling trip moves by 0.2 mV
 
 * BIAS MIRROR
 xmpb IB IB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 as=0.8p ad=0.76p ps=6.4u pd=5.52u ; 1.25 uA in, IC 2.5, VDSAT 0.12 V
@@ -61,5 +62,6 @@ Cw_o1 o1 VSS 3f
 Cw_o2 o2 VSS 3f
 Cw_pg2 pg2 VSS 2f ; 15 um beside the second stage, 1 via
 Cw_top top VSS 4f
+Cw_okb okb VSS 5f ; 40 um to xmh beside the string, 1 via
 
 .ends ldo_vdet

@@ -89,6 +89,11 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 - Cause: not found. The junction is 0.9 V in reverse there. Over the last 40 points, as the step shrank from 5 ns to 0.05 ns, the saved waveforms (VDD, VAUX, vp, both flying capacitors, one output switch's well, a plate) show only a recharge edge (fa rising 35 mV to VDD) and 20 mV of supply ringing; the junction's own currents were not saved.
 - Fix: a 2 ns step limit in this bench, as a bench setting, with no change to the circuit. The run at slow then went to the end (search at VDD = 1.140 V, VOUT 0.9492 V, code 16, READY high; signoff sim at slow, 2026-12-24).
 
+## Supply detector: no hysteresis, so a marginal supply could hold the search
+- Seen: without the switch the rising and falling trips lay 2 mV apart (1.1192 and 1.1171 V at tt, vdet bench). A part whose trip sits high, on a supply near the least 1.138 V at the pin with the pump's spikes on it, can then drop vdd_ok once in every bit, and the search repeats its bit for as long as that lasts.
+- Cause: the hysteresis switch had been taken out for the convergence failure above.
+- Fix: xmh, a 4/0.13 um PMOS driven from okb, shorts 0.2 unit at the top of the string once VDD_OK is high, and the string was lengthened so that the trips are 1.1242 V rising and 1.1077 V falling at tt, 16.3 to 16.8 mV apart over the three corners (vdet bench, signoff sim, 2026-12-25). The convergence failure did not come back. Startup at fast ran to its end nominal and under mismatch samples 1 to 3, also with gear and without itl4 and rshunt as the decks were then, and so did startup at tt and slow, startup_slowramp at the three corners and trim under 3 mismatch samples at the three corners. Its cause is still not found.
+
 ## Pump bench: no operating point at slow
 - Seen: with the detector's sink tied straight to VDD like the other unused lv sinks, the pump bench's operating point failed at slow (gmin and source stepping both failed).
 - Fix: the bench feeds that sink through 300 kohm, as the comparator bench does. VAUX is 2.186 V at slow, as before.

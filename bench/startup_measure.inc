@@ -85,6 +85,10 @@ if ready_in_time
     let k = k + 1
   end
 
+* The code at the pins must be the one that the five decisions spell, or the logic
+* dropped or reordered a decision.
+  let decision_code_error = floor(trim_code + 0.5) - sar_code
+
 * TIME TO REGULATED AND TRIMMED
 * VOUT is in its band after the last time it enters 0.95 V +- 10 mV, and only if
 * it is still inside at the end.
@@ -122,6 +126,7 @@ if ready_in_time
   echo "trim_code = $&trim_code"
   echo "sar_code = $&sar_code"
   echo "code_error = $&code_error"
+  echo "decision_code_error = $&decision_code_error"
   echo "vout_peak_v = $&vout_peak_v"
   echo "ready = $&ready_fraction"
   echo "vdd_at_search_v = $&vdd_at_search_v"

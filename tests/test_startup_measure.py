@@ -17,7 +17,7 @@ FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 ERROR = re.compile(r"^\s*error|failed!|no such vector|not available", re.IGNORECASE | re.MULTILINE)
 NAMES = ["vout_v", "iload_ma", "iq_ua", "pretrim_err_mv", "t_trimmed_us", "t_ready_us",
          "vgs_max_v", "headroom_min_v", "vaux_v", "trim_code", "sar_code", "ready",
-         "vdd_at_search_v", "vdd_at_vdd_ok_v", "rail_lead_us", "code_error", "vout_peak_v"] + [
+         "vdd_at_search_v", "vdd_at_vdd_ok_v", "rail_lead_us", "code_error", "vout_peak_v", "decision_code_error"] + [
          f"sar_decision_{k}" for k in range(1, 6)]
 
 
@@ -141,6 +141,13 @@ class CodeError(unittest.TestCase):
         figures, _ = measure(replace=[("13.501u 0.9375 14.9u 0.9375", "13.501u 0.9425 14.9u 0.9425")])
         self.assertAlmostEqual(figures["pretrim_err_mv"], -7.5, delta=0.05)
         self.assertEqual(figures["code_error"], 13 - 20)
+
+    def test_pins_against_the_decisions(self):
+        figures, _ = measure()
+        self.assertEqual(figures["decision_code_error"], 0)
+        # T4 left high reads code 29 at the pins, 16 over the 13 that the decisions spell
+        figures, _ = measure(replace=[("Vt4 t4_src VSS pwl(0 {vdd} 15u {vdd} 15.01u 0)", "Vt4 t4_src VSS {vdd}")])
+        self.assertEqual(figures["decision_code_error"], 16)
 
     def test_output_high_before_trim(self):
         # +7.5 mV calls for code 12, one under the 13 that the search kept

@@ -76,7 +76,9 @@ Cw_ib_su ib_su VSS 15f
 Cw_ib_vd ib_vd VSS 10f
 Cw_ib_ff ib_ff VSS 10f
 
-.options method=gear
+* 1 Tohm from each node to ground, as in the power-up benches, carried the slow run past the
+* ramp's end, where ngspice stopped on the supply's inductor node
+.options method=gear rshunt=1e12
 .control
 set num_threads=1
 save i(Vmea) i(Vmcmp) i(Vmgd) i(Vmsu) i(Vmvd) i(Vmff) i(Vmbias) v(VOUT) v(RAIL_OK) v(VDD)

@@ -1,10 +1,12 @@
 * SUPPLY PATH, REFERENCE AND CLOCK
-* The deck drives vsrc with its own supply ramp.
+* The deck drives vsrc with its own supply ramp. The clock's driver sits on that supply, so
+* its high level follows the ramp, as a VDD CMOS input's does.
 Rsupply vsrc vl 1
 Lsupply vl VDD 1n
 Vref vrefs VSS 0.4
 Rref vrefs VREF 1k
-Vclock clks VSS pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
+Vclock clock_unit VSS pulse(0 1 0 0.2n 0.2n 49.8n 100n)
+Bclock clks VSS V = v(clock_unit) * v(vsrc)
 Rclock clks CLK 50
 Vground VSS 0 0
 

@@ -10,7 +10,7 @@ Vsupply vsrc VSS pwl(0 0 10u {vdd})
 .control
 set num_threads=1
 * The logic's XSPICE devices cut trtol to 1 unless xtrtol is set. 14 gives the figures of 7
-* in a quarter less time, and 28 stopped on the pump's isolbox junction.
+* in a quarter less time.
 set xtrtol=14
 
 * RUN AND WINDOWS
@@ -22,7 +22,9 @@ let t_loss = 5u
 let t_stop_max = 36.7u + t_loss
 let t_after_ready = 1.5u
 let t_window = 0.5u
-let t_step = 5n
+* A 2 ns step carries every corner through the clock edges where a 5 ns step stopped on the
+* pump's isolbox junction (doc/failures.md).
+let t_step = 2n
 save v(CLK)
 .include $ROOT/bench/startup_measure.inc
 set power_up_plot = $curplot

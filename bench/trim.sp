@@ -15,7 +15,7 @@ Vsupply vsrc VSS pwl(0 0 1u {vdd})
 .control
 set num_threads=1
 * The logic's XSPICE devices cut trtol to 1 unless xtrtol is set. 14 gives the figures of 7
-* in a quarter less time, and 28 stopped on the pump's isolbox junction.
+* in a quarter less time.
 set xtrtol=14
 
 * RUN AND WINDOWS
@@ -25,7 +25,9 @@ let t_ramp_end = 1u
 let t_stop_max = 27.5u
 let t_after_ready = 1.5u
 let t_window = 0.5u
-let t_step = 5n
+* A 2 ns step carries every corner through the clock edges where a 5 ns step stopped on the
+* pump's isolbox junction (doc/failures.md).
+let t_step = 2n
 .include $ROOT/bench/startup_measure.inc
 .endc
 .end

@@ -26,7 +26,7 @@ XMe2p fb2 d2 VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * PLATE DRIVERS
 * The top plate floats while its bottom plate swings, so the plate is a light load and the
 * output stage alone would give 0.1 ns edges. The stage before it is kept small to slow its
-* gate, so the plates move in 0.2 ns (0.25 ns at slow) and the supply spike is near half.
+* gate, so the plates move in 0.2 ns (0.25 ns at slow) and the supply spike falls by a third.
 XMg1n g1 n1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMg1p g1 n1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.8p ad=0.76p ps=6.4u pd=5.52u
 XMh1n h1 g1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -83,12 +83,10 @@ XCf11 VAUX VSS cap_cmim w=70.7u l=70.7u
 XCf12 VAUX VSS cap_cmim w=70.7u l=70.7u
 
 * SUPPLY DECOUPLING
-* 22 pF next to the plate drivers keeps their current spikes local. Its 3.2 ohm of rsil damps
-* the ring with the supply's bond wire (about 1 GHz with 1 nH), which otherwise lasts 8 ns.
-XRd VDD dmp VSS rsil w=5u l=1u
-XCd1 dmp VSS cap_cmim w=70.7u l=70.7u
-XCd2 dmp VSS cap_cmim w=70.7u l=70.7u
-XCd3 dmp VSS cap_cmim w=70.7u l=70.7u
+* 22 pF next to the plate drivers keeps their current spikes local
+XCd1 VDD VSS cap_cmim w=70.7u l=70.7u
+XCd2 VDD VSS cap_cmim w=70.7u l=70.7u
+XCd3 VDD VSS cap_cmim w=70.7u l=70.7u
 
 * WIRE LOADS
 * plate routes of about 150 um and the bottom plates' own capacitance to substrate (about 2%)
@@ -97,5 +95,4 @@ Cw_phi2 phi2 VSS 0.3p
 Cw_fa fa VSS 30f
 Cw_fb fb VSS 30f
 Cw_vp vp VSS 20f
-Cw_dmp dmp VSS 5f
 .ends ldo_pump

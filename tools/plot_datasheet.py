@@ -12,6 +12,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+from blocks import TONES_HZ  # noqa: E402
+
 CONFIG = "signoff/ldo.toml"
 CORNER = "tt"
 SCRIPT = "tools/plot_datasheet.py"
@@ -38,6 +41,7 @@ NOISE_BLOCKS = {"ea": "error amplifier", "div": "divider", "gd": "gate driver", 
                 "ib_ea": "bias of the error amplifier", "ib_gd": "bias of the gate driver",
                 "ib_ff": "bias of the feed-forward"}
 NOISE_SHOWN = 3                 # largest block contributions drawn
+MODEL_TONES_HZ = [TONES_HZ["2m"], TONES_HZ["10meg"], TONES_HZ["25m"]]
 MODEL_AND_STEADY = "model bench (Python model of block runs) and steady bench (transistors), 0.2 and 2 mA"
 
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)\s*$")
@@ -211,7 +215,8 @@ def read_model(out):
     curves = read_table(path, MODEL_COLUMNS)
     covers(path, curves["f_hz"], 1e3, 1e8)
     log = folder / "command.log"
-    values = pick(figures(log), ["tone_psr_db", "psr_10meg_db", "psr_min_db", "pm_0p2ma_deg", "pm_2ma_deg"], log)
+    values = pick(figures(log), ["tone_2m_psr_db", "tone_psr_db", "tone_25m_psr_db", "psr_10meg_db", "psr_min_db",
+                                 "pm_0p2ma_deg", "pm_2ma_deg"], log)
     return {"curves": curves, "figures": values, "netlists": netlists(folder)}
 
 
@@ -301,8 +306,9 @@ def plot_psr(plt, data, path):
         tones = data[f"steady_{load}"]["rejection"]
         axis.semilogx(tones[:, 0], tones[:, 1], "o", color=color, markerfacecolor="none", zorder=3,
                       label=f"steady bench tones, {LOADS[load]}")
-    axis.semilogx([9.9e6], [data["model"]["figures"]["tone_psr_db"]], "D", color="k", markersize=6, zorder=2,
-                  label="transistor tone of the model bench, 2 mA")
+    tones = data["model"]["figures"]
+    axis.semilogx(MODEL_TONES_HZ, [tones["tone_2m_psr_db"], tones["tone_psr_db"], tones["tone_25m_psr_db"]], "D",
+                  color="k", markersize=6, zorder=2, label="transistor tones of the model bench, 2 mA")
     axis.axhline(20, color="C3", linestyle="--", label="limit 20 dB")
     axis.set_xlim(1e3, 1e8)
     axis.set_ylim(0, None)

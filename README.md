@@ -1,6 +1,6 @@
 # Trimmed NMOS-pass LDO for a CDR ring VCO (IHP SG13G2)
 
-This IP is a low-dropout regulator that supplies 0.95 V to the ring VCO of a 10 Gb/s CDR. It runs from 1.14 to 1.32 V over -40 to 105 C and carries 0.2 to 2 mA into 200 pF. The pass device is an lv NMOS source follower whose gate sits above the supply, driven by an hv gate driver on an auxiliary rail that a clocked charge pump raises to nearly twice VDD. A PMOS-input folded-cascode error amplifier closes the loop through an rppd divider, and a 5-bit successive-approximation search trims the divider tap once at power-up against the bench reference. Above the loop's bandwidth the pass device's drain carries the supply to the output, so a small inverting stage on VDD (ldo_ff) feeds an inverted copy of the supply into the pass gate and cancels most of that leak. The search starts only once the auxiliary rail is up and VDD is above 1.12 V, so a slow supply ramp is not trimmed at a low supply.
+This IP is a low-dropout regulator that supplies 0.95 V to the ring VCO of a 10 Gb/s CDR. It runs from 1.14 to 1.32 V over -40 to 105 C and carries 0.2 to 2 mA into 200 pF. The pass device is an lv NMOS source follower whose gate sits above the supply, driven by an hv gate driver on an auxiliary rail that a clocked charge pump raises to nearly twice VDD. A PMOS-input folded-cascode error amplifier closes the loop through an rppd divider, and a 5-bit successive-approximation search trims the divider tap once at power-up against the bench reference. Above the loop's bandwidth the pass device's drain carries the supply to the output, so a small inverting stage on VDD (ldo_ff) feeds an inverted copy of the supply into the pass gate and cancels most of that leak. The search starts only once the auxiliary rail is up and VDD has passed 1.124 V, so a slow supply ramp is not trimmed at a low supply. If the clock stops, the rail falls, the gate is tied to VDD and READY drops.
 
 Every block is a hand-written ngspice subcircuit on the kit's devices, the pass device, both amplifiers and the divider are drawn and extracted, and the trim logic is synthesisable SystemVerilog that runs inside the transistor simulation through d_cosim and Icarus.
 
@@ -23,9 +23,9 @@ Every block is a hand-written ngspice subcircuit on the kit's devices, the pass 
       │  ┌────────┐  −k·vdd through C_x, R_x into VG
       ├─►│ ldo_ff │────────────────────────────────────► VG
       │  └────────┘
-      │  ┌─────────────┐ RAIL_OK, POR_N, VAUX precharge, VG hold, Vgs clamp
+      │  ┌─────────────┐ RAIL_OK, POR_N, VAUX precharge, VG and EA_OUT holds, Vgs clamp
       └─►│ ldo_startup │
-         │ ldo_vdet    │ VDD_OK, supply above 1.12 V against VREF
+         │ ldo_vdet    │ VDD_OK, supply above 1.124 V rising, 1.108 V falling, against VREF
          │ ldo_bias    │ constant-gm currents for the EA, driver, ldo_ff, comparator and detectors
          └─────────────┘
 ```
@@ -38,7 +38,7 @@ Every block is a hand-written ngspice subcircuit on the kit's devices, the pass 
 | VSENSE | input | 0.95 V | top of the divider, tied to VOUT at the load |
 | VREF | input | 0.400 V | reference from the bench, present from power-up |
 | CLK | input | VDD CMOS | 10 MHz clock for the pump and the trim logic |
-| READY | output | VDD CMOS | high once the trim search ended inside its range |
+| READY | output | VDD CMOS | high once the trim search ended inside its range, while RAIL_OK is high |
 
 ## Results
 
@@ -79,16 +79,15 @@ Every locked row of the regulator is built and met at every corner, and so is ev
 
 ## Model
 
-model/ldo_model.py is the nodal-matrix model of the regulator's small-signal circuit. It stamps the pass device (gm, gmb, gds and its capacitances), the 200 pF load, the divider with its tap-switch coupling from VDD, the error amplifier, the gate driver with its Miller C_c and R_z, ldo_ff with C_x, R_x and the blocking capacitor, and VAUX as twice the supply behind the pump's filter, and solves the matrix at each frequency for supply rejection, output impedance and the loop gain by a series source at VSENSE, as the steady bench injects. No parameter is typed in. Every run takes them from block simulations at the corner in hand, made by the model itself through the corner's header and netlist (model/blocks.py), on the extracted netlists of the four drawn blocks:
+model/ldo_model.py is the nodal-matrix model of the regulator's small-signal circuit. It stamps the pass device (gm, gmb, gds and its capacitances), the 200 pF load, the divider with its tap switches' capacitive and resistive coupling from VDD, the error amplifier, the gate driver with its Miller C_c and R_z, ldo_ff with C_x, R_x and the blocking capacitor, and VAUX as the doubler's measured gain from VDD behind the pump's filter resistor, and solves the matrix at each frequency for supply rejection, output impedance and the loop gain by a series source at VSENSE, as the steady bench injects. No parameter is typed in. Every run takes them from block simulations at the corner in hand, made by the model itself through the corner's header and netlist (model/blocks.py), on the extracted netlists of the four drawn blocks:
 
-- a transient of the core at code 16 with the pump running from a start near the pumped point, which gives the average VAUX and, later in the same run, a 2 mV supply tone at 9.9 MHz at 2 mA, read by least squares over 2 to 3.5 us
+- a transient of the core at code 16 with the pump running from a start near the pumped point, which gives the average VAUX and, later in the same run, 2 mV supply tones at 2.0, 9.9 and 25.33 MHz at 2 mA, read by least squares over 2 to 3.5 us; the 2 MHz tone gives VAUX's gain from the supply
 - the core's operating point at 0.2 and 2 mA with the pump replaced by a source at that VAUX, which at 2 mA agrees with the transient's VG within 0.04 mV
-- AC runs of each block biased at that point from bench sources, one copy for each driven port, whose port currents give the parameters
+- AC runs of each block biased at that point from bench sources, one copy for each driven port, whose port currents give the parameters; each copy driven from the supply takes its bias from its own copy of ldo_bias on that supply, and the gate driver's enable follows the supply
 - the pump filter's resistor and capacitors, copied from the netlist under test
-- 20 copies of the divider, the bias block and the comparator under the kit's mismatch models, for the trim error budget
 - block .noise of the error amplifier, divider, gate driver, ldo_ff and the bias block's outputs (bench `noise`, run at each load)
 
-The model bench prints model.psr_err_db, the difference between the model and its own transistor tone at 9.9 MHz and 2 mA (the locked row model_agreement), model.psr_min_db, the least rejection from 1 kHz to 100 MHz at 0.2 and 2 mA (the project row model_psr, at least 20 dB), the output impedance, the loop's crossover and phase margin, and the trim error budget. Above 1.5 MHz the model follows the steady bench's tones within 1.2 dB, and its loop gain within 0.2 dB and 1 degree. Below 1 MHz the steady bench reads lower than both the model and single-tone runs (doc/failures.md), so the band from 1 kHz to 1 MHz comes from the model, and `make psr10k` keeps a long transistor run at 10 kHz on record (doc/design_review.rst).
+The amplifier poles, R_z, C_x and R_x are fitted at 4.47 MHz, apart from the three tones, so the model is judged out of sample. The three tones lie 2.0, 0.1 and 4.67 MHz from their nearest clock harmonics, so the pump mixes none onto another. The model bench prints model.psr_err_db, the difference between the model and its own transistor tone at 9.9 MHz and 2 mA (the locked row model_agreement), psr_err_2m_db and psr_err_25m_db at the other two tones (project rows model_agreement_2mhz and model_agreement_25mhz), model.psr_min_db, the least rejection from 1 kHz to 100 MHz at 0.2 and 2 mA (the project row model_psr, at least 20 dB), its rejection at 10 kHz, the output impedance, and the loop's crossover and phase margin. The steady bench's tones and the model agree within 1.5 dB from 100 kHz to 100 MHz at tt and 2 mA, and `make psr10k` keeps a long transistor run at 10 kHz on record (doc/design_review.rst).
 
 | Figure (model bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -105,13 +104,15 @@ These figures come from the model and noise benches of the same CI run, on the e
 
 The noise figure is an estimate from block .noise at the pumped bias, combined through the model's transfer functions, because ngspice has no periodic noise analysis and its devices are silent in transient. It runs with ngspice's default sparse solver, since KLU breaks .noise, and it fails unless the divider's rppd segments show thermal noise in the listing. The error amplifier's input noise is the largest share.
 
-The trim error budget adds one LSB of quantization, three sigma of the comparator's offset (its preamplifier's, referred to the output through the sense tap), three sigma of the sense tap's ratio error under mismatch and the load regulation from 0.2 to 2 mA. The trim bench, which trims the whole regulator under mismatch, is the measured error beside it.
+The trim error budget is a bench of its own (`trim_budget`, the same command with `trim`). It adds one LSB, the mean offset and three sigma of 20 whole comparator copies under the kit's mismatch models, each with its own bias block and strobed through kit buffers in a search that resolves its trip to 0.1 mV, three sigma of the sense tap's ratio over 20 divider copies, and the load regulation from 0.2 to 2 mA. The project row trim_budget holds it to 10 mV at every corner. The trim bench, which trims the whole regulator under mismatch, is the measured error beside it.
 
 ## Trim
 
 The specification's five binary-weighted trim segments are the five binary-weighted levels of the divider's tap tree. The string has 32 equal unit segments between its top and bottom resistors, and a five-level tree of NMOS switches picks one of its 32 taps for FB. Bit 4 picks between taps 16 segments apart, bit 3 between taps 8 apart, and so on down to bit 0, so each bit moves the output by its binary weight (2 mV for bit 0, 32 mV for bit 4) while every weight is a count of the same unit resistor. Built so, the trim is monotonic at every code and its steps match as well as the unit segments do, which five separately sized resistors would not give. FB_SENSE, where the trim comparator reads, sits half a segment below the code-16 tap, so the search's last decision centres the trimmed output on 0.95 V.
 
-The search waits for RAIL_OK and VDD_OK and 32 settling clocks, then decides one bit in 20 clocks, strobing the comparator in the 19th. A bit whose clocks saw VDD_OK low is tried again; 16 low clocks in a row, or RAIL_OK falling, start the search again from code 16.
+The search waits for RAIL_OK and VDD_OK and 32 settling clocks, then decides one bit in 20 clocks, strobing the comparator in the 17th. VOUT starts to fall before the detector answers a dip, so each bit counts VDD_OK over its 20 clocks, which reach two clocks past its strobe, and a bit that saw VDD_OK low is tried again. 16 low clocks in a row, or RAIL_OK falling, start the search again from code 16. A supply whose VDD_OK drops once in every 20 clocks holds the search with READY low, and the search ends within 140 clocks once that stops. READY at the pin is the logic's READY and RAIL_OK through a kit AND gate, so it falls 2.2 to 3.2 us after the clock stops, while the logic's own READY, a flip-flop on the stopped clock, holds.
+
+Every power-up bench (startup, trim and startup_slowramp) prints two checks on the search besides the output. code_error is the final code less the code that the run's own error before trim calls for: 16 less that error in LSBs (2.05 mV), rounded to the nearest code because the half-segment sense tap centres the search. decision_code_error is the code at the pins less the code that the comparator's five decisions spell. The project rows startup_code and trim_code hold the first within 2 codes, and search_decisions holds the second at 0. A search that keeps code 16 and still raises READY passes the output rows, and passes code_error too where the error before trim is under 2.5 LSB, so the decisions row is the one that fails it (fault trim_search_stuck).
 
 The logic is judged in Icarus by the signoff bench `logic` (tools/logic_bench.sh), which builds and runs two testbenches and prints one figure each:
 
@@ -120,7 +121,7 @@ The logic is judged in Icarus by the signoff bench `logic` (tools/logic_bench.sh
 | bench/ldo_trim_tb.sv | failures | every clock and every final code and READY against a cycle model of the search |
 | bench/ldo_trim_reset_tb.sv | unknown_outputs | samples with an unknown output bit, every clock from the release of POR_N to past the search's end |
 
-The first testbench strobes a behavioural comparator whose trip is swept over the 32 codes and past both ends of the range. It adds VDD_OK dips of 1, 8, 15 and 16 clocks at every bit's strobe and in the settling wait, RAIL_OK falling in the search, a late supply, resets in the search and VDD_OK chattering near its trip. Near the trip the comparator also chatters, answering the two codes beside it from fixed patterns, and the search must then end within one code of the trip. The reset testbench holds POR_N low with the other inputs at x, 0 and 1, the clock held as well so that the asynchronous reset alone must act, and once more at x with the clock running. A warning from iverilog fails the bench, as a missing figure line does.
+The first testbench strobes a behavioural comparator whose trip is swept over the 32 codes and past both ends of the range. Its VDD_OK follows the bench's supply 150 ns late, and VOUT sags from the supply's fall, so a dip that starts just before a strobe must repeat the bit. It adds VDD_OK dips of 1, 8, 15 and 16 clocks at every bit's strobe and in the settling wait, RAIL_OK falling in the search, a late supply, resets in the search and VDD_OK chattering near its trip. A periodic chatter (one low clock in 20 for 1000 clocks, from the wait, bit 3 and bit 0) must leave READY low, the code and CMP_EN held and no output unknown, and end on the clean code within 140 clocks. Near the trip the comparator also chatters, answering the two codes beside it from fixed patterns, and the search must then end within one code of the trip. The reset testbench holds POR_N low with the other inputs at x, 0 and 1, the clock held as well so that the asynchronous reset alone must act, and once more at x with the clock running. A warning from iverilog fails the bench, as a missing figure line does.
 
 ## Layout
 

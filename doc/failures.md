@@ -164,13 +164,14 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 ## Pump: supply ring sets the benches' time step
 - Seen: in a 3 us copy of the loadstep deck at tt, 85% of the time points fell in the 8 ns after each clock edge, at about 0.1 ns apart. With the bench's 1 nH supply inductance cut to 1 pH the run took 3455 points instead of 6205.
 - Cause: the pump's 22 pF supply decoupling rings with the supply's 1 ohm and 1 nH near 1 GHz after every plate edge, and decays over about 8 ns.
-- Fix: 3.2 ohm of rsil in series with the decoupling damps the ring, and a smaller predriver stage slows the plate edges from 0.1 to 0.2 ns, so the spike that starts the ring is smaller. The resistor alone (3 to 10 ohm) cut the points by a third but raised the supply spike from 33 to 38 to 72 mV p-p; with the slower edges the spike is 19 mV p-p and the deck takes 3817 points. On the pump bench VAUX is 2.2604, 2.1849 and 2.4379 V at tt, slow and fast (2.2609, 2.186 and 2.439 V before) and the supply current 55.1 uA at tt (55.7 before). The loadstep bench at tt takes 78.6 CPU-s against 108.5 with the same figures, and the steady bench at tt and 2 mA reads the same rejection within 0.01 dB with 0.056 mV p-p of ripple (0.094 before) in 164 CPU-s against 252.
+- Fix: a smaller predriver stage slows the plate edges from 0.1 to 0.2 ns, so the spike that starts the ring is a third smaller (23 against 33 mV p-p on VDD in that deck) and the deck takes 5615 points.
+- Not kept: 3.2 ohm of rsil in series with the decoupling damped the ring and, with the slower edges, cut the points to 3817 and the spike to 19 mV p-p. The loadstep bench at tt took 78.6 CPU-s against 108.5 and the steady bench 164 against 252, with the same figures and 0.056 mV p-p of ripple against 0.094. But the 70 ps node that it makes stopped ngspice with the timestep too small at a clock edge in 3 of 15 power-up runs under trapezoidal and gear integration alike, and an ideal 3.2 ohm resistor in its place stopped too, while the same runs without it went to their ends.
 - Not kept: plate edges of 0.5 to 0.9 ns from a predriver of 0.5/0.5 um, which took the supply spike to 10 mV p-p but raised the pump's supply current from 55 to 80 uA at tt, because the output stage conducts from both rails while its gate moves slowly.
 
-## Power-up benches: timestep too small at trtol 28
-- Seen: with the XSPICE trtol raised from 7 to 28 (as in the steady bench) the trim bench at tt stopped at 2.70 us, and with the damped pump the startup bench at slow and fast stopped at 4.97 us and 22.0 us, each with ngspice's timestep too small at the inner junction of the pump's isolbox.
-- Cause: not found, as for the earlier notes on that junction. The stops move with the step sequence: the slow deck run to 7 us instead of 36.5 us passed 4.97 us.
-- Fix: trtol 14 in the startup, trim and slow-ramp benches. It gave the figures of trtol 7 within 0.01 mV at tt in a quarter less time, and every power-up run of the CI ran to its end.
+## Power-up benches: timestep too small at the pump's isolbox
+- Seen: with the XSPICE trtol raised from 7 to 28 (as in the steady bench) the trim bench at tt stopped at 2.70 us. After the clock-loss holds, the new reset and the detector's hysteresis came in, the first clean-clone CI run below lost startup at slow at 4.0 us (trtol 14), and runs of the 15 power-up decks (9 trim, 3 startup, 3 slow-ramp) lost 1 to 4 of them with trapezoidal integration at trtol 7 and 14 and with gear at trtol 28, at slow, tt and fast alike. Each stop came at or near a clock edge and named a junction of the pump's isolbox or the supply node. The slow-ramp stop at fast went away with the detector's hysteresis switch held off, but a copy with 100 fF on its gate stopped earlier, at 4.6 us.
+- Cause: not found. The stops move with the step sequence and with any change to the netlist, so none of the decks that stopped points at one element.
+- Fix: a 2 ns step limit in the startup, trim and slow-ramp benches, trtol 14, and the bench clock's high level following the supply ramp, as a VDD CMOS input's does (it had swung to the final supply while VDD was still rising). With these the 15 decks and every CI run went to their ends.
 
 ## Trim bench: VAUX precharged gives no earlier search
 - Seen: the trim bench with VAUX started at 2.2 V (an .ic at t = 0) raised RAIL_OK at 2.21 us, as the bench without it did.

@@ -21,7 +21,7 @@ The architecture was reviewed before any circuit work by reviewers who had only 
      - blocker at slow
      - The doubler's recharge NMOS with its body at VSS sees 1.14 V of source-body bias at ss, -40 C, VAUX falls under load, and rail_ok at VDD + 0.5 V still rises.
      - Both recharge NMOS sit in one isolated p-well (isolbox) tied to VDD. rail_ok trips at VAUX - VDD of 0.80 V at tt (0.91 V slow, 0.67 V fast) with about 0.13 V of hysteresis. The search restarts if rail_ok falls, and READY stays low at codes 0 and 31.
-     - pump bench, VAUX 2.186 V at slow with the driver's load (project row pump_vaux, schematic, CI run of 91f1f20). startup at slow below. The planted fault flying_caps_tenth_pump is caught by pump_vaux. The same patch aimed at function_tt (flying_caps_tenth) is caught too in the clean-clone CI run of 799894a, where READY had not risen at tt when the run ended at 36.5 us. In the runs of the first cut it was a listed miss, with VAUX near 1.99 V and a correct trim.
+     - pump bench, VAUX 2.186 V at slow with the driver's load (project row pump_vaux, schematic, CI run of 91f1f20). startup at slow below. The planted fault flying_caps_tenth_pump is caught by pump_vaux. The same patch aimed at function_tt (flying_caps_tenth) was caught too in the clean-clone CI run of 799894a, where READY had not risen at tt when the run ended at 36.5 us; that entry was dropped in the third review (T1) for its cost, since it repeats the pump bench's patch. In the runs of the first cut it was a listed miss, with VAUX near 1.99 V and a correct trim.
    * - DR3
      - serious
      - At ff, 105 C and 0.2 mA a 0.8 MHz crossover with a slow gate pole leaves 41 to 50 degrees.
@@ -404,12 +404,149 @@ The model bench compares the model with its own transistor tone at 9.9 MHz and 2
      - 30.54 / 28.23
      - 59.5 / 65.0
 
-Against the steady bench at tt (CI run of f947393, same netlists), the model's rejection at 2 mA is within 1.2 dB of every tone from 1.5 to 99.9 MHz (28.14 against 28.63 dB at 19.9 MHz, 28.39 against 28.38 at 49.9 MHz, 32.03 against 32.03 at 99.9 MHz), and its loop gain within 0.2 dB and 1 degree of every injection tone at 0.2 and 2 mA (crossover 483 kHz against 480 kHz, phase margin 65.8 against 65.85 degrees at 2 mA). Below 1.5 MHz the steady tones read 2 to 22 dB lower than the model. A single 100 kHz tone on the same core reads 50.04 dB against the model's 50.41, so that gap lies in the steady bench's low tones (doc/failures.md).
+Against the steady bench at tt (CI run of f947393, same netlists), the model's rejection at 2 mA is within 1.2 dB of every tone from 1.5 to 99.9 MHz (28.14 against 28.63 dB at 19.9 MHz, 28.39 against 28.38 at 49.9 MHz, 32.03 against 32.03 at 99.9 MHz), and its loop gain within 0.2 dB and 1 degree of every injection tone at 0.2 and 2 mA (crossover 483 kHz against 480 kHz, phase margin 65.8 against 65.85 degrees at 2 mA). Below 1.5 MHz the steady tones read 2 to 22 dB lower than the model. A single 100 kHz tone on the same core reads 50.04 dB against the model's 50.41, so that gap lies in the steady bench's low tones (doc/failures.md). The third review traced it to the loop injection and mended the bench (T4).
 
-At 10 kHz and 2 mA the model gives 46.01, 46.83 and 44.06 dB at tt, slow and fast, against 46.03, 47.74 and 40.17 dB from the long runs above. At fast the model reads 3.9 dB high there. The model leaves out the bias currents' dependence on VDD, the likeliest missing low-frequency path, and this was not run further. The model_psr row's least figure lies above 1 MHz at every corner.
+At 10 kHz and 2 mA the model gives 46.01, 46.83 and 44.06 dB at tt, slow and fast, against 46.03, 47.74 and 40.17 dB from the long runs above. At fast the model read 3.9 dB high there. The third review (T3) found the main missing path in the divider's tap switches, whose gates sit at VDD and whose leakage into the tree puts 79 nA per volt of VDD into FB at fast (6.7 nA at tt), with the bias currents' dependence on VDD worth 0.56, 0.94 and 0.17 dB at 10 kHz. With both stamped the model gives 45.96, 47.67 and 40.12 dB. The model_psr row's least figure lies above 1 MHz at every corner.
 
-The trim error budget printed by the same runs is 8.35, 8.33 and 8.45 mV at tt, slow and fast: one LSB of 2.06 to 2.08 mV, 2.11 to 2.23 mV for three sigma of the comparator's preamplifier offset referred to the output, 4.06 to 4.07 mV for three sigma of the sense tap's ratio error and 0.08 mV of load regulation. The trim bench's nine mismatch runs measured 0.9497 to 0.9516 V in the CI run of 91f1f20, inside the budget's 0.95 V +- 8.5 mV. The comparator bench's 30 samples give a sigma of 1.03 mV at the output, against 0.71 mV from the preamplifier copies alone, because the latch and its kick are not in the copies.
+The trim error budget printed by the same runs is 8.35, 8.33 and 8.45 mV at tt, slow and fast: one LSB of 2.06 to 2.08 mV, 2.11 to 2.23 mV for three sigma of the comparator's preamplifier offset referred to the output, 4.06 to 4.07 mV for three sigma of the sense tap's ratio error and 0.08 mV of load regulation. The trim bench's nine mismatch runs measured 0.9497 to 0.9516 V in the CI run of 91f1f20, inside the budget's 0.95 V +- 8.5 mV. The comparator bench's 30 samples give a sigma of 1.03 mV at the output, against 0.71 mV from the preamplifier copies alone, which the third review (T2) found to come from which 20 draws were taken: on one set of draws at tt the whole comparator tripped within 0.04 mV of its preamplifier's zero. The trim budget now takes 20 whole comparator copies (trim_budget bench).
 
 The first planted fault for the model, C_x at a tenth of its area, moved the model's least rejection at 2 mA from 27.7 to 20.6 dB at tt and from 28.2 to 20.1 dB at fast, and the model still agreed with its tone within 0.2 dB, but no row failed. It stays in as a listed miss. The second, C_x's stage-side terminal tied to VDD, gives 19.7 dB at tt and 19.3 dB at fast, with the model within 1.5 dB of its tone (18.3 and 18.1 dB), and fails model_psr (signoff sim on patched copies, 2026-12-25).
 
 One model bench run took about 2 CPU minutes a corner (120 to 130 s user in the runs above), most of it the tone transient, and one noise run about 45 s. With the tone window cut to 1.5 us and 20 mismatch copies (commit 32370b6), the clean-clone CI run of fadbe2a gives psr_err_db of 0.57, 0.37 and 0.64 dB (tones 30.40, 30.64 and 29.36 dB) and trim budgets of 8.29, 8.28 and 8.36 mV at tt, slow and fast. Its other model figures equal those in the table, and the model bench took 4.5 CPU minutes for its three corners.
+
+Third review: the built regulator
+---------------------------------
+
+Once every row of the specification was built (main at 88d4f89), the regulator was read again by three reviewers, one on the circuits and layout, one on whether each figure measures what it claims and one on limits, errors and mode changes, and its CI was run on a clean clone on a second machine of the same kind. Each finding is kept below with its fix and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 32 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - serious
+     - A clean-clone CI of 88d4f89 on a second machine took 58 min 26 s and 376 CPU minutes and ended SIGNOFF FAIL, because the steady runs at 0.2 mA and loadstep at slow and fast passed their 20 and 10 minute time-outs. On 2 cores of that machine the run would need about 190 minutes.
+     - Every bench's minutes cover 13 times its slowest run here (three times over on a machine 2.8 times slower with 12 jobs on 8 cores). The CI's cost is counted in reference runs. The model faults rerun one fast-corner row, the duplicate flying-capacitor fault is gone, the steady bench steps at 0.8 ns, the slow-ramp lead is 4 us and the power-up benches run at trtol 14. Their step is 2 ns and the bench clock follows the supply ramp, because a 5 ns step stopped on the pump's isolbox junction (doc/failures.md). 40 reference runs were not reached after three attempts (below): the best is 79.3.
+     - Clean-clone CI runs below, each beside the reference run on the same machine.
+   * - T2
+     - serious
+     - At code 16 the output already sits within 10 mV, so the function and trim_mismatch rows cannot tell a working search from a dead one.
+     - Every power-up bench prints code_error, the final code less the code that its own error before trim calls for, and decision_code_error, the code at the pins less the code that the comparator's decisions spell. Rows startup_code and trim_code (within 2 codes) and search_decisions and trim_decisions (0). The trim budget uses 20 whole comparator copies and is the row trim_budget (at most 10 mV).
+     - The patched copy below; fault trim_search_stuck (row search_decisions_tt).
+   * - T3
+     - serious
+     - The model is judged only where it was fitted, reads 3.9 dB high at 10 kHz and fast, types VAUX's gain as 2.0 and does not wrap its phase.
+     - Block parameters fitted at 4.47 MHz. Tones at 2.0, 9.9 and 25.33 MHz in the model's own run, at distinct offsets from the clock's harmonics. VAUX's gain measured from the 2 MHz tone. The divider's resistive coupling from VDD and the bias copies on the supply stamped, which brings the 10 kHz figure within 0.07 dB of the long runs. The margin wrapped as in the steady reader.
+     - model_agreement, model_agreement_2mhz and model_agreement_25mhz at every corner.
+   * - T4
+     - serious
+     - The steady bench's tones lie 100 kHz from clock harmonics, and the 100 kHz tone reads 38.5 dB against 50.0 dB from a single tone.
+     - Tones at distinct offsets from the harmonics, with five between 20 and 40 MHz; the reader refuses a plan that breaks the rule. The moving of the tones did not mend the 100 kHz tone: the injection's onset and its products with the supply tones did (doc/failures.md). The window opens 2 us after the tones and the injection is 0.25 mV beside them.
+     - The 100 kHz tone against the single-tone run, recorded below; steady psr at every corner.
+   * - T5
+     - serious
+     - With the clock stopped, RAIL_OK falls, the gate is held by nothing that sets its level, VOUT drifts to 1.098 V (slow) or 0.869 V (fast), and READY stays high.
+     - While RAIL_OK is low an hv PMOS ties VG to VDD and an lv NMOS ties EA_OUT to VREF, so the driver restarts balanced. READY at the pin is the logic's READY and RAIL_OK through sg13g2_and2_1.
+     - clock_loss_ready, clock_loss_vout_low and clock_loss_vout_high on the startup bench at every corner; ``make clock-loss`` recorded below.
+   * - T6
+     - minor
+     - The last vdd_ok sample counted against a bit is taken at its strobe edge, so a dip that begins just before a strobe is charged to the next bit.
+     - The strobe moves to the bit's 17th clock, so the bit's 20 vdd_ok samples reach two clocks past it. The logic bench's VDD_OK follows its supply 150 ns late while VOUT sags from the supply's fall.
+     - logic bench, dips at every bit's strobe (16 of them ended on a wrong code with the strobe in the 19th clock).
+   * - T7
+     - serious
+     - ldo_vdet has no hysteresis and a dipped bit is retried without limit, so a chattering supply can hold the search forever.
+     - 16.3 to 16.8 mV of hysteresis from a switch across 0.2 unit of the string. A chatter of one low clock in 20 for 1000 clocks must leave READY low, the code held and no output unknown, and end on the clean code within 140 clocks of its end.
+     - supply_detect_falling at every corner and supply_detect_falling_mismatch over 30 samples; the logic bench's periodic chatter cases.
+   * - T8
+     - minor
+     - The power-on reset has no hysteresis and releases near 1.07 V at slow, where its comment said 0.8 to 0.9 V.
+     - A long NMOS compares a tap of an rhigh divider with its threshold, with 0.1 V of hysteresis from a switch across the divider's foot. The old reset did not assert at fast at all.
+     - por_release, por_reset and por_hysteresis on the por bench at every corner.
+   * - T9
+     - minor
+     - The quiescent current leaves out the trim logic's supply current and does not say so.
+     - The flow bench prints the logic's power after the search (OpenSTA on the routed netlist and its extraction, typical Liberty, 10 MHz clock, other inputs held).
+     - flow.logic_power_uw and flow.logic_current_ua.
+   * - T10
+     - minor
+     - The steady bench's guard of 0.5 us after the tone onset is under two closed-loop time constants, and its window starts 1 us after the tones.
+     - The window starts 2 us after the tones, six time constants at the 0.48 MHz crossover, and the reader refuses less.
+     - The run with the window 1 us later, recorded below.
+
+Recorded runs for the third review
+----------------------------------
+
+Runs are ``signoff sim`` on 2026-12-25 with the four drawn blocks extracted and the other blocks as schematics, unless a CI run is named. Where a run was made before a later change to the pump or the benches, the change is named.
+
+- T4, the steady bench at tt and 2 mA, run with ngspice from one signoff run folder with one setting changed each time (pump decoupling then damped by 3.2 ohm, a change later taken out; injection 2 mV; window 1 us after the tones). With the new tone plan the 100 kHz tone read 38.81 dB, against 38.54 dB with the old one, so the mixing in the pump was not what moved it. Without the injection it read 48.56 dB and 300 kHz 61.46 dB. With the injection and the 100 kHz supply tone alone, VOUT held 10 to 13 uV in every odd 100 kHz bin. With the window 1 us later (2 us after the tones) the lone tone read 50.57 dB and the empty bins 0.2 to 0.7 uV, and with every tone present the 100 kHz and 300 kHz tones read 46.80 and 41.50 dB at 2 mV of injection, 51.12 and 51.70 dB at 0.5 mV and 50.18 and 55.72 dB at 0.25 mV. The phase margin read 65.53, 65.72 and 65.98 degrees in those three runs. A step of 1 ns read the 98.1 MHz tone 0.13 dB over a 0.5 ns step, and 2 ns 0.6 dB over it, with every other tone within 0.05 dB.
+- T4, on the netlists of commit 50e63e1: a single 10 mV supply tone at 100 kHz (sweeps/psr_10khz.sp with its reader at 100 kHz, read from 2 us after the tone) reads 50.10 dB, against 50.13 dB from the steady bench's 100 kHz tone at tt and 2 mA in the CI run of that commit (attempt 3 below) and 50.97 dB from the model. The earlier single-tone run read 50.04 dB on 88d4f89.
+- T10, the same bench at tt and 2 mA with the window opened 1 us later than before (4 to 14 us, old injection of 2 mV): least tone 27.821 against 27.811 dB, 10.2 MHz tone unchanged within 0.05 dB, phase margin 65.53 against 65.85 degrees and ripple 0.0940 mV p-p in both. The window stays 2 us after the tones.
+- T5, ``make clock-loss`` (sweeps/clock_loss.sp: the core at code 16, clock stopped at 4 us and restored at 30 us) on the tree of the clock-loss holds, before the pump's predriver change. RAIL_OK fell 2.54, 3.13 and 2.16 us after the last clock edge at tt, slow and fast at 2 mA (2.56, 3.15 and 2.18 us at 0.2 mA). VOUT over the loss was 0.806 to 0.949 V, 0.682 to 0.949 V and 0.946 to 0.986 V at 2 mA, and 0.885 to 0.949 V, 0.744 to 0.949 V and 0.946 to 1.085 V at 0.2 mA (the last over 1.0 V, listed in signoff/pending). After the return VOUT stayed within 0.802 to 0.954, 0.678 to 0.964 and 0.945 to 0.987 V at 2 mA and was back within 10 mV of 0.95 V after 0.91, 2.13 and 0.57 us. The same runs on 88d4f89 reproduced the review's case: at slow VOUT reached 1.105 V and fell to 0.628 V on the return, at fast 0.869 V and 1.062 V. With the gate hold alone, without the EA_OUT hold, VOUT rose to 1.066 V at slow and fell to 0.565 V at fast on the return.
+- T6, the logic bench with the strobe back in the 19th clock against the new testbench: 18 failures, 16 of them searches that ended on a wrong code (dips of 1, 8 and 15 clocks at every bit, 16 at bit 0). With the strobe in the 17th: 0 failures over 52,700 checks.
+- T7, the vdet bench, 30 mismatch samples at tt and at slow: rising trip mean 1.12462 and 1.12484 V with sigma 1.607 and 1.630 mV (8.3 and 8.1 sigma under the 1.138 V least supply at the pin), falling trip 1.1055 to 1.1119 V and 1.1054 to 1.1120 V. The periodic chatter held READY low and ended on the clean code 136, 94 and 34 clocks after it stopped, started in the wait, at bit 3 and at bit 0.
+- T8, the por bench on the old reset: release 0.779, 1.072 V and no reset at fast, where POR_N followed VDD from about 0.1 V. The new reset releases at 0.818, 0.892 and 0.810 V and resets at 0.720, 0.790 and 0.706 V at tt, slow and fast. A scratch run of the kit's sg13g2_dfrbp_1 clocked at 10 MHz held its data down to 0.6 V at slow and 0.5 V at the other corners, the level that the lower limits of the reset rows keep clear of.
+- T2, a copy patched with tests/faults/trim_search_stuck.patch (the search keeps code 16 and raises READY): see the stuck-search runs below.
+
+CI's cost in reference runs
+---------------------------
+
+A reference run is the CPU of ``signoff sim signoff/ldo.toml loadstep --corner tt`` alone, on a clean clone of the same commit, on the same machine and day as the CI run, measured with /usr/bin/time. The CI runs are ``bash .ci/run`` on a clean clone of main with an empty HOME, 8 cores and 12 jobs, under /usr/bin/time. Three attempts were made to bring the CI to 40 reference runs:
+
+- Attempt 1, commit c56c918: the steady bench's new tone plan and 0.8 ns step, faults aimed at short rows, trtol 14 in the power-up benches, and the pump's decoupling damped by 3.2 ohm of rsil, which cut the reference run to 68.9 CPU-s. The CI took 99.9 CPU minutes (5922 s user, 72 s system) and 16 min 44 s, 87.0 reference runs, and ended SIGNOFF FAIL, because startup at slow and the bias bench at slow stopped with the timestep too small. Two ngspice runs of an earlier experiment were still running beside it.
+- Attempt 2: gear integration at trtol 28 in the power-up benches, without the damping. Four of the 15 power-up decks (9 trim, 3 startup, 3 slow-ramp) stopped with the timestep too small, so it was not taken to CI.
+- Attempt 3, commit 50e63e1: the pump without the damping, trtol 14 and a 2 ns step in the power-up benches, the bench clock following the supply ramp, and rshunt in the bias bench. The reference run took 96.4 CPU-s (95.78 s user, 0.63 s system). The CI took 127.3 CPU minutes (7562 s user, 78 s system) and 20 min 57 s, 79.3 reference runs, and exited 0: ldo ends SIGNOFF OPEN with 40 of 40 spec items passed and only the listed-miss fault open, and ldo_slow_ramp, ldo_pass, ldo_ea, ldo_gd and ldo_div end SIGNOFF PASS.
+
+CPU of attempt 3 by bench, read from /proc every 3 s while it ran, which catches 121.9 of the 127.3 minutes, in minutes and in reference runs of 96.4 s:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 15 15
+
+   * - Runs
+     - Count
+     - CPU min
+     - Reference runs
+   * - steady, 3 corners and 3 loads
+     - 9
+     - 33.9
+     - 21.1
+   * - trim, 3 corners and 3 mismatch samples
+     - 9
+     - 27.0
+     - 16.8
+   * - startup with the clock loss, 3 corners
+     - 3
+     - 11.8
+     - 7.3
+   * - startup_slowramp, 3 corners (ldo_slow_ramp)
+     - 3
+     - 10.5
+     - 6.5
+   * - loadstep 6.0, comparator 5.1, vdet 2.8, pump 1.1, bias 0.4, por 0.2
+     - 75
+     - 15.6
+     - 9.7
+   * - trim_budget 4.0, noise 2.9, model 2.8, flow 0.5, logic
+     - 13
+     - 10.2
+     - 6.3
+   * - faults: comparator_inputs_swapped 4.8, trim_search_stuck 3.0, flying_caps_tenth_pump 1.4, ff_injection_cap_tenth 0.9, ff_injection_cap_on_supply 0.8, pass_inner_ties_dropped 0.3
+     - 7
+     - 11.2
+     - 7.0
+   * - layout, DRC, LVS, extraction and unit tests, sampled
+     -
+     - 1.6
+     - 1.0
+   * - whole run, /usr/bin/time
+     -
+     - 127.3
+     - 79.3
+
+40 is out of reach without dropping rows. The pumped core runs for about 30 us in a startup run with its clock loss, 17 us in a trim run, 14 us in a steady run (8 us at 0.5 mA) and 10 us in a loadstep run, and these runs with the two faults on startup make about 60 of the 79 reference runs. The steady bench alone is 21, with nine runs at a 0.8 ns step and reltol 1e-4 for tones up to 98 MHz (DR6 and T4). The reference run is itself a pumped-core run, so a faster pump (attempt 1) shrinks it as much as the benches, and the small benches (comparator, vdet, the model's block runs), which it does not touch, count for more. On 2 cores of the slower machine of T1 the CPU of attempt 3 scales to about 127 x 2.3 / 2, some 150 minutes, past CI's 120; that was not run.

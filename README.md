@@ -42,29 +42,39 @@ Every block is a hand-written ngspice subcircuit on the kit's devices, the pass 
 
 ## Results
 
-Figures are from ngspice 45, read from the run folders that `signoff run` left for each configuration in signoff/ in the clean-clone CI run of commit fadbe2a on 2026-12-25, which is recorded in doc/design_review.rst. The comparator's sigma is the one that signoff records in build/signoff/ldo/spec/values.csv. ldo_pass, ldo_ea, ldo_gd and ldo_div are drawn, so every whole-regulator bench (startup, trim, startup_slowramp, steady, loadstep) runs their extracted netlists (capacitance only) with the other blocks as schematics. The block benches of comparator, bias, vdet and pump run schematics. The slow corner is ss, 1.14 V, -40 C and the fast corner ff, 1.32 V, 105 C, with the matching resistor and capacitor corners. Mismatch runs use the kit's mismatch models with signoff's fixed seeds.
+Figures are from ngspice 45, read from the run folders that `signoff run` left for each configuration in signoff/ in the clean-clone CI run of commit 50e63e1 on 2026-12-25, which is recorded in doc/design_review.rst. Sigmas are the ones that signoff records in build/signoff/ldo/spec/values.csv. ldo_pass, ldo_ea, ldo_gd and ldo_div are drawn, so every whole-regulator bench (startup, trim, startup_slowramp, steady, loadstep) runs their extracted netlists (capacitance only) with the other blocks as schematics. The block benches of comparator, bias, vdet, por and pump run schematics. The slow corner is ss, 1.14 V, -40 C and the fast corner ff, 1.32 V, 105 C, with the matching resistor and capacitor corners. Mismatch runs use the kit's mismatch models with signoff's fixed seeds. Which device gets which draw follows the order of the netlist, so any added device changes the draws of the ones after it.
 
 | Row | Limit | tt | slow | fast | Bench and load |
 |---|---|---|---|---|---|
 | function, output after trim | 0.94 to 0.96 V | 0.9507 | 0.9513 | 0.9507 | startup, 475 ohm |
-| trim_mismatch, 3 samples a corner | 0.94 to 0.96 V | 0.9497 to 0.9516 | 0.9499 to 0.9504 | 0.9498 to 0.9501 | trim |
-| pretrim_error (reported) | | -8.4 to 0.5 mV | -8.2 to 0.4 mV | -10.4 to -1.9 mV | trim, 3 samples |
-| startup_time after the ramp | at most 25 us | 13.0 | 13.9 | 12.0 | startup |
-| pass_vgs, largest | at most 1.2 V | 0.44 | 0.51 | 0.38 | startup |
-| quiescent, load excluded | at most 250 uA at tt | 139.6 | 109.9 | 193.6 | startup |
+| trim_mismatch, 3 samples a corner | 0.94 to 0.96 V | 0.9488 to 0.9523 | 0.9494 to 0.9530 | 0.9490 to 0.9522 | trim |
+| pretrim_error (reported) | | -5.0 to -1.9 mV | -4.6 to -1.7 mV | -7.1 to -4.0 mV | trim, 3 samples |
+| startup_time after the ramp | at most 25 us | 13.0 | 14.0 | 12.1 | startup |
+| pass_vgs, largest | at most 1.2 V | 0.43 | 0.51 | 0.35 | startup |
+| quiescent, load and trim logic excluded | at most 250 uA at tt | 135.9 | 104.4 | 197.4 | startup |
 | load current | 2.00 mA | 2.001 | 2.003 | 2.002 | startup |
 | comparator_offset, sigma at the output | at most 1.5 mV | 1.03 | | | comparator, 30 samples |
-| psr, least tone 0.1 to 99.9 MHz | at least 20 dB | 28.4 / 34.5 | 28.0 / 30.3 | 29.1 / 29.8 | steady, 2 / 0.2 mA |
-| psr_10mhz (stretch) | at least 30 dB | 30.5 / 36.7 | 30.6 / 35.5 | 29.5 / 36.8 | steady, 2 / 0.2 mA |
-| phase_margin | at least 50 deg | 65.9 / 64.6 / 61.9 | 65.9 / 65.7 / 63.4 | 65.1 / 62.8 / 59.4 | steady, 2 / 0.5 / 0.2 mA |
-| ripple | at most 1 mV p-p | 0.094 / 0.037 | 0.108 / 0.060 | 0.148 / 0.075 | steady, 2 / 0.2 mA |
+| psr, least tone 0.1 to 98.1 MHz | at least 20 dB | 27.8 / 36.3 | 27.2 / 33.6 | 28.9 / 30.4 | steady, 2 / 0.2 mA |
+| psr_10mhz (stretch), tone at 10.2 MHz | at least 30 dB | 30.3 / 36.4 | 30.4 / 35.3 | 29.4 / 36.8 | steady, 2 / 0.2 mA |
+| phase_margin | at least 50 deg | 66.0 / 63.9 / 62.0 | 65.4 / 64.0 / 62.6 | 65.6 / 62.7 / 60.0 | steady, 2 / 0.5 / 0.2 mA |
+| ripple | at most 1 mV p-p | 0.078 / 0.030 | 0.092 / 0.054 | 0.148 / 0.068 | steady, 2 / 0.2 mA |
 | load_step undershoot | at most 100 mV | 61.6 | 51.4 | 74.7 | loadstep, 0.5 to 2 mA |
 | bias_startup | at most 10 us | 7.9 | 8.3 | 7.4 | bias, with its real loads |
-| VAUX with the driver's load (project row) | at least 2.05 V | 2.261 | 2.186 | 2.439 | pump |
-| supply_detect, rising trip (project row) | 1.10 to 1.14 V | 1.1192 | 1.1194 | 1.1191 | vdet |
-| supply_detect_mismatch, 30 samples (project row) | 1.10 to 1.14 V | 1.1149 to 1.1241 | | | vdet |
-| slow_ramp_search_supply, VDD when the search starts (project row, signoff/ldo_slow_ramp.toml) | at least 1.10 V | 1.145 | 1.139 | 1.154 | startup_slowramp |
-| slow_ramp_function, output after trim (project row, signoff/ldo_slow_ramp.toml) | 0.94 to 0.96 V | 0.9507 | 0.9512 | 0.9491 | startup_slowramp, READY high at all three |
+| startup_code, final code less the code that the error before trim calls for (project row) | -2 to 2 codes | 0 | 0 | 0 | startup |
+| trim_code, the same under mismatch (project row) | -2 to 2 codes | -1 to 1 | -1 to 1 | 0 to 1 | trim, 3 samples |
+| search_decisions and trim_decisions, code at the pins less the code of the decisions (project rows) | 0 | 0 | 0 | 0 | startup, and trim with 3 samples |
+| clock_loss_ready, READY low after the last clock edge (project row) | at most 5 us | 2.55 | 3.15 | 2.16 | startup, clock stopped after power-up |
+| clock_loss_vout, VOUT over the 5 us after the last clock edge (project rows) | 0.5 to 1.0 V | 0.806 to 0.951 | 0.682 to 0.951 | 0.950 to 0.986 | startup, 2 mA |
+| VOUT's peak during power-up (reported) | | 0.966 | 0.967 | 0.964 | startup |
+| VAUX with the driver's load (project row) | at least 2.05 V | 2.260 | 2.185 | 2.438 | pump |
+| supply_detect, rising trip (project row) | 1.10 to 1.14 V | 1.1242 | 1.1244 | 1.1241 | vdet |
+| supply_detect_falling, falling trip (project row) | at least 1.10 V | 1.1077 | 1.1076 | 1.1078 | vdet |
+| supply_detect_mismatch, 30 samples (project rows) | 1.10 to 1.14 V rising, at least 1.10 V falling | 1.1218 to 1.1285 rising (sigma 1.61 mV), 1.1055 to 1.1119 falling | | | vdet |
+| por_release and por_reset, power-on reset trips (project rows) | 0.70 to 1.05 V and 0.65 to 1.00 V | 0.818 / 0.720 | 0.892 / 0.790 | 0.810 / 0.706 | por |
+| slow_ramp_search_supply, VDD when the search starts (project row, signoff/ldo_slow_ramp.toml) | at least 1.10 V | 1.148 | 1.138 | 1.160 | startup_slowramp |
+| slow_ramp_function, output after trim (project row, signoff/ldo_slow_ramp.toml) | 0.94 to 0.96 V | 0.9507 | 0.9512 | 0.9490 | startup_slowramp, READY high at all three |
+
+The quiescent current leaves out the trim logic, which runs in Icarus inside the transistor runs and draws nothing there. The flow bench puts its supply current at 17.9 uA (21.5 uW) from VDD after the search, at the typical Liberty (1.2 V, 25 C) with the 10 MHz clock running and every other input held (Logic layout, below).
 
 The drawn blocks each have a configuration of their own, with zero DRC errors, an LVS match and one row on the extracted block alone (same CI run):
 
@@ -75,7 +85,7 @@ The drawn blocks each have a configuration of their own, with zero DRC errors, a
 | gd_gm at 1 kHz (ldo_gd) | at least 60 uS | 88.0 | 101.9 | 74.8 | gd_gm |
 | div_ratio at code 16 (ldo_div) | 0.4200 to 0.4221 | 0.42100 | 0.42095 | 0.42127 | div_ratio |
 
-Every locked row of the regulator is built and met at every corner, and so is every project row. The two stretch rows are printed and miss: supply rejection at 10 MHz by 0.5 dB at fast and 2 mA, and the noise estimate at every corner (Model, below). Rows that are not met are listed in signoff/pending with their best figure and reason, as is the planted fault that no row catches. The logic bench and reset test print 0 failures and 0 unknown outputs (Trim, below), and the flow's three rows are met (Logic layout, below).
+Every locked row of the regulator is built and met at every corner, and so is every project row. The two stretch rows are printed and miss: supply rejection at 10 MHz by 0.6 dB at fast and 2 mA, and the noise estimate at every corner (Model, below). Rows and figures that are not met are listed in signoff/pending with their best figure and reason, as is the planted fault that no row catches. The logic bench and reset test print 0 failures and 0 unknown outputs (Trim, below), and the flow's three rows are met (Logic layout, below).
 
 ## Model
 
@@ -87,20 +97,25 @@ model/ldo_model.py is the nodal-matrix model of the regulator's small-signal cir
 - the pump filter's resistor and capacitors, copied from the netlist under test
 - block .noise of the error amplifier, divider, gate driver, ldo_ff and the bias block's outputs (bench `noise`, run at each load)
 
-The amplifier poles, R_z, C_x and R_x are fitted at 4.47 MHz, apart from the three tones, so the model is judged out of sample. The three tones lie 2.0, 0.1 and 4.67 MHz from their nearest clock harmonics, so the pump mixes none onto another. The model bench prints model.psr_err_db, the difference between the model and its own transistor tone at 9.9 MHz and 2 mA (the locked row model_agreement), psr_err_2m_db and psr_err_25m_db at the other two tones (project rows model_agreement_2mhz and model_agreement_25mhz), model.psr_min_db, the least rejection from 1 kHz to 100 MHz at 0.2 and 2 mA (the project row model_psr, at least 20 dB), its rejection at 10 kHz, the output impedance, and the loop's crossover and phase margin. The steady bench's tones and the model agree within 1.5 dB from 100 kHz to 100 MHz at tt and 2 mA, and `make psr10k` keeps a long transistor run at 10 kHz on record (doc/design_review.rst).
+The amplifier poles, R_z, C_x and R_x are fitted at 4.47 MHz, apart from the three tones, so the model is judged out of sample. The three tones lie 2.0, 0.1 and 4.67 MHz from their nearest clock harmonics, so the pump mixes none onto another. The model bench prints model.psr_err_db, the difference between the model and its own transistor tone at 9.9 MHz and 2 mA (the locked row model_agreement), psr_err_2m_db and psr_err_25m_db at the other two tones (project rows model_agreement_2mhz and model_agreement_25mhz), model.psr_min_db, the least rejection from 1 kHz to 100 MHz at 0.2 and 2 mA (the project row model_psr, at least 20 dB), its rejection at 10 kHz, the output impedance, and the loop's crossover and phase margin. `make psr10k` keeps a long transistor run at 10 kHz on record (doc/design_review.rst).
 
 | Figure (model bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| model_agreement, model against its own tone at 9.9 MHz, 2 mA | at most 3 dB | 0.57 | 0.37 | 0.64 |
-| the model at 9.9 MHz / the tone, 2 mA | | 29.84 / 30.40 | 30.27 / 30.64 | 28.72 / 29.36 |
-| model_psr, least from 1 kHz to 100 MHz, 0.2 / 2 mA (project row) | at least 20 dB | 35.66 / 27.70 | 34.19 / 27.25 | 30.54 / 28.23 |
-| phase margin, 0.2 / 2 mA | | 61.8 / 65.8 | 62.5 / 65.4 | 59.5 / 65.0 |
+| model_agreement, model against its own tone at 9.9 MHz, 2 mA | at most 3 dB | 0.36 | 0.51 | 0.43 |
+| the model at 9.9 MHz / the tone, 2 mA | | 30.29 / 30.65 | 30.49 / 31.00 | 29.18 / 29.61 |
+| model_agreement_2mhz, at 2.0 MHz (project row) | at most 3 dB | 0.65 | 0.81 | 0.31 |
+| model_agreement_25mhz, at 25.33 MHz (project row) | at most 3 dB | 0.18 | 0.33 | 0.15 |
+| model_psr, least from 1 kHz to 100 MHz, 0.2 / 2 mA (project row) | at least 20 dB | 35.82 / 28.11 | 33.04 / 27.61 | 30.05 / 28.72 |
+| rejection at 10 kHz, 2 mA (long transistor runs: 46.03 / 47.74 / 40.17) | | 45.96 | 47.67 | 40.12 |
+| VAUX's gain from VDD at 2 MHz | | 1.06 | 1.19 | 0.91 |
+| phase margin, 0.2 / 2 mA | | 61.8 / 65.8 | 62.5 / 65.4 | 59.4 / 65.0 |
 | output impedance at 1 kHz, 0.2 / 2 mA | | 0.256 / 0.044 ohm | 0.265 / 0.047 ohm | 0.247 / 0.043 ohm |
 | largest output impedance, 0.2 / 2 mA | | 192 / 32 ohm | 155 / 27 ohm | 241 / 39 ohm |
-| trim error budget | at most 10 mV | 8.29 | 8.28 | 8.36 |
-| noise (stretch), estimate, 10 kHz to 100 MHz, 0.2 / 2 mA | at most 100 uVrms | 136.4 / 133.2 | 112.5 / 110.2 | 164.8 / 159.5 |
+| trim_budget (project row, trim_budget bench) | at most 10 mV | 8.60 | 8.53 | 8.76 |
+| comparator sigma in the budget, 20 copies | | 1.02 mV | 1.00 mV | 1.08 mV |
+| noise (stretch), estimate, 10 kHz to 100 MHz, 0.2 / 2 mA | at most 100 uVrms | 136.4 / 133.2 | 112.5 / 110.2 | 164.8 / 159.6 |
 
-These figures come from the model and noise benches of the same CI run, on the extracted drawn blocks.
+These figures come from the model, trim_budget and noise benches of the same CI run, on the extracted drawn blocks. At tt the steady bench's tones and the model agree within 0.84 dB at 2 mA from 100 kHz to 98.1 MHz, and within 1.2 dB at 0.2 mA except at the 300 kHz notch (55.3 against 58.7 dB).
 
 The noise figure is an estimate from block .noise at the pumped bias, combined through the model's transfer functions, because ngspice has no periodic noise analysis and its devices are silent in transient. It runs with ngspice's default sparse solver, since KLU breaks .noise, and it fails unless the divider's rppd segments show thermal noise in the listing. The error amplifier's input noise is the largest share.
 
@@ -134,17 +149,17 @@ ldo_pass, ldo_ea, ldo_gd and ldo_div are drawn by one gdstk script, layout/ldo_l
 
 ## Logic layout
 
-The trim logic (rtl/ldo_trim.sv, 29 flip-flops and 189 cells once routed) is taken through the machine's stock OpenROAD flow (ORFS, platform ihp-sg13g2) by flow/flow.py, which `make flow` runs and which is the `flow` bench of signoff/ldo.toml. The flow reads flow/config.mk and the constraints in flow/ldo_trim.sdc: the 10 MHz clock on CLK, every other port 20 ns outside the block for setup and 0 ns for hold, and a 5% early and late derate. It repairs timing at the slow and fast corners together. The die is 145 um square and its core 104.6 by 102.1 um, as the power ring needs. Everything the flow writes stays in build/flow.
+The trim logic (rtl/ldo_trim.sv, 29 flip-flops and 171 cells once routed) is taken through the machine's stock OpenROAD flow (ORFS, platform ihp-sg13g2) by flow/flow.py, which `make flow` runs and which is the `flow` bench of signoff/ldo.toml. The flow reads flow/config.mk and the constraints in flow/ldo_trim.sdc: the 10 MHz clock on CLK, every other port 20 ns outside the block for setup and 0 ns for hold, and a 5% early and late derate. It repairs timing at the slow and fast corners together. The die is 145 um square and its core 104.6 by 102.1 um, as the power ring needs. Everything the flow writes stays in build/flow.
 
 The script then times the routed netlist (6_final.v) with OpenSTA and the flow's OpenRCX extraction (6_final.spef), one corner loaded in each session: the slow Liberty (1.08 V, 125 C) for setup and recovery, the fast Liberty (1.32 V, -40 C) for hold and removal. The slow Liberty lies below the least supply of 1.14 V. Both sessions use the one nominal extraction that the flow writes. The violation count adds the detailed router's DRC report (5_route_drc.rpt), the antenna check after detailed routing (5_2_route.log) and the items of the platform's KLayout deck (sg13g2_minimal) on 6_final.gds with its global density rules off. Those rules judge the whole chip's fill.
 
 | Row | Limit | Figure |
 |---|---|---|
-| flow_setup_slack, slow | at least 0 ns | 78.18 ns |
-| flow_hold_slack, fast | at least 0 ns | 0.123 ns |
+| flow_setup_slack, slow | at least 0 ns | 78.42 ns |
+| flow_hold_slack, fast | at least 0 ns | 0.117 ns |
 | flow_violations | at most 0 | 0 |
 
-The figures are those of the same CI run. The bench takes about 1.5 CPU minutes. The picture is made by `make flow-picture`.
+The bench also prints the logic's power after the search (flow.logic_power_uw, 21.5 uW, and flow.logic_current_ua, 17.9 uA from VDD) from OpenSTA's report_power on 6_final.v and 6_final.spef at the typical Liberty (1.2 V, 25 C), with the clock at 10 MHz and every other input held, as after READY. The figures are those of the same CI run. The picture is made by `make flow-picture`.
 
 ![ldo_trim](doc/flow_ldo_trim.png)
 
@@ -164,7 +179,7 @@ The tests, which are everything CI runs (the build and layout, `signoff run` on 
 
     make check
 
-Runs kept outside CI: `make crossings` runs each block's shortest bench at the crossings of supply, temperature and passive corners (sweeps/crossings.toml), `make dip` a supply dip during the trim search at the slow corner, and `make psr10k` the supply rejection at 10 kHz on the extracted core over one 100 us period of the tone (sweeps/psr_10khz.toml, tt and 2 mA unless PSR10K_CORNER or PSR10K_ILOAD is given, about 35 CPU minutes a corner). Their last results are in doc/design_review.rst.
+Runs kept outside CI: `make crossings` runs each block's shortest bench at the crossings of supply, temperature and passive corners (sweeps/crossings.toml), `make dip` a supply dip during the trim search at the slow corner, `make clock-loss` the core at code 16 with its clock stopped at 4 us and restored at 30 us at every corner (sweeps/clock_loss.toml, 2 mA unless CLOCK_LOSS_ILOAD is given, about 3 CPU minutes a corner), and `make psr10k` the supply rejection at 10 kHz on the extracted core over one 100 us period of the tone (sweeps/psr_10khz.toml, tt and 2 mA unless PSR10K_CORNER or PSR10K_ILOAD is given, about 35 CPU minutes a corner). Their last results are in doc/design_review.rst.
 
 The datasheet, doc/datasheet.md, takes its plots from `make datasheet`, which runs the model, steady, startup, loadstep and noise benches at tt under build/datasheet and draws the PNGs in doc/ with matplotlib (tools/plot_datasheet.py, about 24 CPU minutes).
 
@@ -173,12 +188,12 @@ The datasheet, doc/datasheet.md, takes its plots from `make datasheet`, which ru
 | Folder | Contents |
 |---|---|
 | ip/ | one subcircuit a file: ldo_pass, ldo_ea, ldo_gd, ldo_div (written by tools/gen_div.py), ldo_pump, ldo_bias, ldo_startup, ldo_vdet, ldo_cmp, ldo_ff, then ldo_core and ldo_top |
-| model/ | the nodal model (ldo_model.py) and its block runs (blocks.py), run as the model and noise benches |
+| model/ | the nodal model (ldo_model.py) and its block runs (blocks.py), run as the model, trim_budget and noise benches |
 | rtl/ | the trim search (ldo_trim.sv) and its d_cosim wrapper |
 | flow/ | the trim logic's stock OpenROAD flow: configuration, constraints, track and routing scripts, the script that runs it and times the result, and the picture renderer |
-| bench/ | ngspice decks: startup, trim, startup_slowramp (sharing power_up.inc and startup_measure.inc), steady, loadstep, comparator, bias, vdet, pump, the block benches of the drawn cells (pass_gm, ea_gain, gd_gm, div_ratio) and the core's AC design aid (core_ac), and the trim logic's two Icarus testbenches |
+| bench/ | ngspice decks: startup (with the clock loss of clock_loss.inc), trim, startup_slowramp (sharing power_up.inc and startup_measure.inc), steady, loadstep, comparator, bias, vdet, por, pump, the block benches of the drawn cells (pass_gm, ea_gain, gd_gm, div_ratio) and the core's AC design aid (core_ac), and the trim logic's two Icarus testbenches |
 | layout/ | the layout script, the finger merge of the extraction and the picture renderer |
-| sweeps/ | configurations and decks run outside CI: crossings, the supply dip, the supply rejection at 10 kHz, the AC design aid |
+| sweeps/ | configurations and decks run outside CI: crossings, the supply dip, the clock loss and return, the supply rejection at 10 kHz, the AC design aid |
 | tools/ | gm/ID tables (gmid.py), the divider generator, the tone analysis of the steady bench and of the 10 kHz run (psr_tone.py), the layout rule script, the logic bench's command (logic_bench.sh) and the datasheet plots (plot_datasheet.py) |
 | tests/ | unit tests, their inputs in cases/, and the planted faults in faults/ |
 | signoff/ | the locked limits, the configurations (the regulator's, the slow-ramp rows' and one for each drawn block) and the pending list |

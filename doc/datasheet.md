@@ -21,9 +21,9 @@ This regulator supplies 0.95 V to the ring VCO of a 10 Gb/s CDR from a 1.14 to 1
        │   ┌────────┐  −k·vdd through C_x and R_x           │
        ├──►│ ldo_ff ├──────────────────────────────► VG     │
        │   └────────┘                                       │
-       │   ┌─────────────┐  RAIL_OK, POR_N, VAUX precharge, VG hold, Vgs clamp
+       │   ┌─────────────┐  RAIL_OK, POR_N, VAUX precharge, VG and EA_OUT holds, Vgs clamp
        └──►│ ldo_startup │
-           │ ldo_vdet    │  VDD_OK above 1.12 V
+           │ ldo_vdet    │  VDD_OK above 1.124 V rising, 1.108 V falling
            │ ldo_bias    │  constant-gm currents
            └─────────────┘
 ```
@@ -37,8 +37,8 @@ This regulator supplies 0.95 V to the ring VCO of a 10 Gb/s CDR from a 1.14 to 1
 | VOUT | output | 0.95 V | 0.2 to 2 mA, with 200 pF of cap_cmim at the load |
 | VSENSE | input | 0.95 V | top of the divider, tied to VOUT at the load |
 | VREF | input | 0.400 V | reference from the host, through at most 1 kohm, present from power-up |
-| CLK | input | VDD CMOS | 10 MHz, running from power-up, 0.2 ns edges |
-| READY | output | VDD CMOS | asserted once the trim search has ended inside its range |
+| CLK | input | VDD CMOS | 10 MHz, running from power-up, 0.2 ns edges, high level on VDD |
+| READY | output | VDD CMOS | asserted once the trim search has ended inside its range, and low while RAIL_OK is low (within 3.2 us of the clock stopping) |
 
 ## Operating conditions
 
@@ -51,51 +51,65 @@ This regulator supplies 0.95 V to the ring VCO of a 10 Gb/s CDR from a 1.14 to 1
 | Supply ramp at power-up | | 10 | | us |
 | Supply source impedance in the benches | | 1 ohm, 1 nH | | |
 
+The regulator needs the following, and behaves as below outside them:
+
+- A load of at least 0.2 mA. Below it the output pole, set by the load's conductance and the 200 pF, falls towards the loop's crossover near 0.5 MHz. The phase margin is shown down to 0.2 mA only, where it is 60 degrees at fast.
+- VREF settled at 0.400 V before VDD passes 1.124 V. The search compares the output with VREF once VDD_OK rises, so an error in VREF then is trimmed into the output and stays there.
+- CLK running. If it stops, VAUX droops and RAIL_OK falls 2.2 to 3.2 us after the last edge. The driver is then off, VG is tied to VDD and EA_OUT to VREF, so VOUT holds at VDD less one gate-source voltage (0.68 to 0.99 V at 2 mA, up to 1.085 V at fast and 0.2 mA) and READY is low. When the clock returns the loop restarts as at power-up, and READY returns with RAIL_OK, 0.25 to 0.43 us later, while VOUT is back within 10 mV only 0.6 to 2.1 us after the return.
+- A supply that rises to at least 1.124 V once. A supply that drops VDD_OK once in every 20 clocks holds the search with READY low, and the search ends within 140 clocks once that stops.
+
+
 ## Electrical characteristics
 
-Min and max are the least and largest figure over the three corners (tt: 1.2 V, 27 C; slow: ss, 1.14 V, -40 C; fast: ff, 1.32 V, 105 C, with the matching resistor and capacitor corners), and typ is tt. The source says what was simulated: extracted means the four drawn blocks as extracted (capacitance only) with the other blocks as schematics, and model means the Python model from block runs at that corner. Every figure is read from the run folders of the clean-clone CI run of commit fadbe2a on 2026-12-25 (doc/design_review.rst), except the rejection at 10 kHz, which comes from `make psr10k` on the same netlists (2026-12-25, also recorded there).
+Min and max are the least and largest figure over the three corners (tt: 1.2 V, 27 C; slow: ss, 1.14 V, -40 C; fast: ff, 1.32 V, 105 C, with the matching resistor and capacitor corners), and typ is tt. The source says what was simulated: extracted means the four drawn blocks as extracted (capacitance only) with the other blocks as schematics, and model means the Python model from block runs at that corner. Every figure is read from the run folders of the clean-clone CI run of commit 50e63e1 on 2026-12-25 (doc/design_review.rst), except the rejection at 10 kHz, which comes from `make psr10k` (2026-12-25, recorded there on an earlier tree of the same netlists but for the pump's predriver), and the logic's current, which comes from the flow bench of the same CI run.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | Output voltage after trim | 2 mA, nominal | 0.9507 | 0.9507 | 0.9513 | V | extracted | startup |
-| Output voltage after trim | 3 mismatch samples a corner | 0.9497 | | 0.9516 | V | extracted | trim |
-| Error before trim | 3 mismatch samples a corner | -10.4 | | 0.5 | mV | extracted | trim |
-| Trim step (one LSB) | code 16 to 17 | 2.06 | 2.08 | 2.08 | mV | model | model |
-| Trim error budget | LSB, 3 sigma of comparator and sense tap, load regulation | 8.28 | 8.29 | 8.36 | mV | model | model |
+| Output voltage after trim | 3 mismatch samples a corner | 0.9488 | | 0.9530 | V | extracted | trim |
+| Error before trim | 3 mismatch samples a corner | -7.1 | | -1.7 | mV | extracted | trim |
+| Search error, final code less the code that the error before trim calls for | nominal and 3 mismatch samples a corner | -1 | 0 | 1 | codes | extracted | startup, trim |
+| Trim step (one LSB) | code 16 | 2.06 | 2.07 | 2.08 | mV | transistor copies | trim_budget |
+| Trim error budget | LSB, comparator mean and 3 sigma, sense tap 3 sigma, load regulation | 8.53 | 8.60 | 8.76 | mV | transistor copies | trim_budget |
 | Comparator offset, sigma at the output | 30 mismatch samples, tt | | 1.03 | | mV | schematic | comparator |
-| Start-up time after the ramp's end | 10 us ramp, 2 mA | 12.0 | 13.0 | 13.9 | us | extracted | startup |
-| Largest pass gate-source voltage | power-up and trim | 0.38 | 0.44 | 0.51 | V | extracted | startup |
-| Quiescent current, load excluded | | 109.9 | 139.6 | 193.6 | uA | extracted | startup |
-| Supply rejection, least tone 0.1 to 99.9 MHz | 2 mA | 28.0 | 28.4 | 29.1 | dB | extracted | steady |
-| Supply rejection, least tone 0.1 to 99.9 MHz | 0.2 mA | 29.8 | 34.5 | 34.5 | dB | extracted | steady |
-| Supply rejection at 9.9 MHz | 2 mA | 29.5 | 30.5 | 30.6 | dB | extracted | steady |
-| Supply rejection, least from 1 kHz to 100 MHz | 2 mA | 27.2 | 27.7 | 28.2 | dB | model | model |
-| Supply rejection, least from 1 kHz to 100 MHz | 0.2 mA | 30.5 | 35.7 | 35.7 | dB | model | model |
+| Start-up time after the ramp's end | 10 us ramp, 2 mA | 12.1 | 13.0 | 14.0 | us | extracted | startup |
+| Output peak during power-up | 10 us ramp, 2 mA | 0.964 | 0.966 | 0.967 | V | extracted | startup |
+| Largest pass gate-source voltage | power-up and trim | 0.35 | 0.43 | 0.51 | V | extracted | startup |
+| Quiescent current, load and trim logic excluded | | 104.4 | 135.9 | 197.4 | uA | extracted | startup |
+| Trim logic supply current | after READY, 10 MHz, typical Liberty | | 17.9 | | uA | routed netlist | flow |
+| Supply rejection, least tone 0.1 to 98.1 MHz | 2 mA | 27.2 | 27.8 | 28.9 | dB | extracted | steady |
+| Supply rejection, least tone 0.1 to 98.1 MHz | 0.2 mA | 30.4 | 36.3 | 36.3 | dB | extracted | steady |
+| Supply rejection at 10.2 MHz | 2 mA | 29.4 | 30.3 | 30.4 | dB | extracted | steady |
+| Supply rejection, least from 1 kHz to 100 MHz | 2 mA | 27.6 | 28.1 | 28.7 | dB | model | model |
+| Supply rejection, least from 1 kHz to 100 MHz | 0.2 mA | 30.1 | 35.8 | 35.8 | dB | model | model |
 | Supply rejection at 10 kHz | 2 mA | 40.2 | 46.0 | 47.7 | dB | extracted | psr_10khz, outside CI |
-| Phase margin | 0.2, 0.5 and 2 mA | 59.4 | 61.9 to 65.9 | 65.9 | deg | extracted | steady |
-| Loop crossover | 2 mA | 0.38 | 0.48 | 0.60 | MHz | model | model |
+| Phase margin | 0.2, 0.5 and 2 mA | 60.0 | 62.0 to 66.0 | 66.0 | deg | extracted | steady |
+| Loop crossover | 2 mA | 0.37 | 0.47 | 0.59 | MHz | extracted | steady |
 | Load step undershoot | 0.5 to 2 mA in 1 ns | 51.4 | 61.6 | 74.7 | mV | extracted | loadstep |
-| Pump ripple at the output, p-p | 2 mA | 0.094 | 0.094 | 0.148 | mV | extracted | steady |
-| Pump ripple at the output, p-p | 0.2 mA | 0.037 | 0.037 | 0.075 | mV | extracted | steady |
+| Pump ripple at the output, p-p | 2 mA | 0.078 | 0.078 | 0.148 | mV | extracted | steady |
+| Pump ripple at the output, p-p | 0.2 mA | 0.030 | 0.030 | 0.068 | mV | extracted | steady |
 | Output impedance at 1 kHz | 2 mA | 0.043 | 0.044 | 0.047 | ohm | model | model |
 | Output impedance, largest | 2 mA / 0.2 mA | 27 / 155 | 32 / 192 | 39 / 241 | ohm | model | model |
 | Output noise, 10 kHz to 100 MHz, estimate | 0.2 and 2 mA | 110.2 | 133.2 to 136.4 | 164.8 | uVrms | model and block .noise | noise |
-| VAUX with the gate driver's load | | 2.186 | 2.261 | 2.439 | V | schematic | pump |
-| Supply detector, rising trip | | 1.1191 | 1.1192 | 1.1194 | V | schematic | vdet |
-| Supply detector, rising trip under mismatch | 30 samples, tt | 1.1149 | | 1.1241 | V | schematic | vdet |
+| READY low after the clock stops | from the last clock edge | 2.16 | 2.55 | 3.15 | us | extracted | startup |
+| Output over 5 us without the clock | 2 mA | 0.682 | 0.806 to 0.951 | 0.986 | V | extracted | startup |
+| VAUX with the gate driver's load | | 2.185 | 2.260 | 2.438 | V | schematic | pump |
+| Supply detector, rising / falling trip | | 1.1241 / 1.1076 | 1.1242 / 1.1077 | 1.1244 / 1.1078 | V | schematic | vdet |
+| Supply detector under mismatch, rising / falling | 30 samples, tt | 1.1218 / 1.1055 | | 1.1285 / 1.1119 | V | schematic | vdet |
+| Power-on reset, release / reset | | 0.810 / 0.706 | 0.818 / 0.720 | 0.892 / 0.790 | V | schematic | por |
 | Bias start-up, 90% of the settled current | 10 us ramp | 7.4 | 7.9 | 8.3 | us | schematic | bias |
 
 ## Start-up and trim
 
 ![Power-up](datasheet_power_up.png)
 
-VDD ramps in 10 us. The start-up block precharges VAUX and holds the pass gate, so VOUT follows the supply at one gate-source voltage below it with the loop off. The pump lifts VAUX, RAIL_OK rises once VAUX is 0.8 V above VDD, and the loop regulates VOUT at code 16. The trim logic waits 32 clocks with RAIL_OK and VDD_OK both high and then decides one bit every 20 clocks, MSB first, with the comparator strobed in the 19th. A higher code raises VOUT by one LSB (about 2 mV) and the codes span -32 to +30 mV around code 16. A bit whose 20 clocks saw VDD_OK low is tried again. RAIL_OK falling, or VDD_OK low for 16 clocks in a row, restarts the search from code 16. After the fifth bit the comparator is switched off and READY is asserted, unless the code ended at 0 or 31. The plot is the startup bench at tt with the 2 mA load.
+VDD ramps in 10 us. The start-up block precharges VAUX and ties the pass gate to VDD, so VOUT follows the supply at one gate-source voltage below it with the loop off. The pump lifts VAUX, RAIL_OK rises once VAUX is 0.8 V above VDD, and the loop regulates VOUT at code 16. The trim logic waits 32 clocks with RAIL_OK and VDD_OK both high and then decides one bit every 20 clocks, MSB first, with the comparator strobed in the 17th. A higher code raises VOUT by one LSB (about 2 mV) and the codes span -32 to +30 mV around code 16. A bit whose 20 clocks, which reach two clocks past its strobe, saw VDD_OK low is tried again. RAIL_OK falling, or VDD_OK low for 16 clocks in a row, restarts the search from code 16. After the fifth bit the comparator is switched off and READY is asserted, unless the code ended at 0 or 31. VOUT peaks at 0.966, 0.967 and 0.964 V at tt, slow and fast while the loop takes over (startup bench, 2 mA). The plot is the startup bench at tt with the 2 mA load. The same run then stops the clock: RAIL_OK and READY fall and VOUT settles at VDD less one gate-source voltage (0.806 V at tt).
 
 ## Supply rejection and loop
 
 ![Supply rejection](datasheet_psr.png)
 
-The curves are the model at tt, and the points are the steady bench's transistor tones and the model bench's own tone at 9.9 MHz. Above 1.5 MHz the two agree within 1.2 dB at 2 mA. Below 1 MHz the steady bench's tones read low because the pump mixes its high tones down onto that part of the grid, and single-tone runs agree with the model there (46.0 dB at 10 kHz and 50.0 dB at 100 kHz at tt and 2 mA). At 2 mA the least rejection lies between 15 and 32 MHz, where the feed-forward's injection lags the drain's leak.
+The curves are the model at tt, and the points are the steady bench's transistor tones and the model bench's own tones at 2.0, 9.9 and 25.33 MHz. The steady bench's tones lie at distinct distances from the clock's harmonics, so the pump mixes none onto another, and its window opens 2 us after the tones start. At 2 mA the tones and the model agree within 0.84 dB from 100 kHz to 98.1 MHz, and at 0.2 mA within 1.2 dB except at the 300 kHz notch. A single 100 kHz tone reads within 0.2 dB of the steady bench there, and a long run at 10 kHz within 0.07 dB of the model. At 2 mA the least rejection lies between 20 and 40 MHz, where the feed-forward's injection lags the drain's leak.
 
 ![Loop gain](datasheet_loop.png)
 
@@ -129,8 +143,8 @@ ldo_pass, ldo_ea, ldo_gd and ldo_div are drawn from the kit's PCells by layout/l
 ![ldo_gd](layout_ldo_gd.png)
 ![ldo_div](layout_ldo_div.png)
 
-The trim logic (29 flip-flops, 189 cells) goes through the stock OpenROAD flow for ihp-sg13g2 in a 145 um square die, with 78.2 ns of setup slack at the slow corner and 0.123 ns of hold slack at the fast corner under a 5% derate, and no routing or DRC violation (the chip's density rules are left to its fill).
+The trim logic (29 flip-flops, 171 cells) goes through the stock OpenROAD flow for ihp-sg13g2 in a 145 um square die, with 78.4 ns of setup slack at the slow corner and 0.117 ns of hold slack at the fast corner under a 5% derate, and no routing or DRC violation (the chip's density rules are left to its fill).
 
 ![ldo_trim](flow_ldo_trim.png)
 
-The plots are generated by tools/plot_datasheet.py (`make datasheet`) from its own runs at tt, last on commit fadbe2a (2026-12-25), and the layout pictures by `make pictures` and `make flow-picture`.
+The plots are generated by tools/plot_datasheet.py (`make datasheet`) from its own runs at tt, last on commit COMMIT (2026-12-25), and the layout pictures by `make pictures` and `make flow-picture`.

@@ -487,11 +487,11 @@ Runs are ``signoff sim`` on 2026-12-25 with the four drawn blocks extracted and 
 - T4, the steady bench at tt and 2 mA, run with ngspice from one signoff run folder with one setting changed each time (pump decoupling then damped by 3.2 ohm, a change later taken out; injection 2 mV; window 1 us after the tones). With the new tone plan the 100 kHz tone read 38.81 dB, against 38.54 dB with the old one, so the mixing in the pump was not what moved it. Without the injection it read 48.56 dB and 300 kHz 61.46 dB. With the injection and the 100 kHz supply tone alone, VOUT held 10 to 13 uV in every odd 100 kHz bin. With the window 1 us later (2 us after the tones) the lone tone read 50.57 dB and the empty bins 0.2 to 0.7 uV, and with every tone present the 100 kHz and 300 kHz tones read 46.80 and 41.50 dB at 2 mV of injection, 51.12 and 51.70 dB at 0.5 mV and 50.18 and 55.72 dB at 0.25 mV. The phase margin read 65.53, 65.72 and 65.98 degrees in those three runs. A step of 1 ns read the 98.1 MHz tone 0.13 dB over a 0.5 ns step, and 2 ns 0.6 dB over it, with every other tone within 0.05 dB.
 - T4, on the netlists of commit 50e63e1: a single 10 mV supply tone at 100 kHz (sweeps/psr_10khz.sp with its reader at 100 kHz, read from 2 us after the tone) reads 50.10 dB, against 50.13 dB from the steady bench's 100 kHz tone at tt and 2 mA in the CI run of that commit (attempt 3 below) and 50.97 dB from the model. The earlier single-tone run read 50.04 dB on 88d4f89.
 - T10, the same bench at tt and 2 mA with the window opened 1 us later than before (4 to 14 us, old injection of 2 mV): least tone 27.821 against 27.811 dB, 10.2 MHz tone unchanged within 0.05 dB, phase margin 65.53 against 65.85 degrees and ripple 0.0940 mV p-p in both. The window stays 2 us after the tones.
-- T5, ``make clock-loss`` (sweeps/clock_loss.sp: the core at code 16, clock stopped at 4 us and restored at 30 us) on the tree of the clock-loss holds, before the pump's predriver change. RAIL_OK fell 2.54, 3.13 and 2.16 us after the last clock edge at tt, slow and fast at 2 mA (2.56, 3.15 and 2.18 us at 0.2 mA). VOUT over the loss was 0.806 to 0.949 V, 0.682 to 0.949 V and 0.946 to 0.986 V at 2 mA, and 0.885 to 0.949 V, 0.744 to 0.949 V and 0.946 to 1.085 V at 0.2 mA (the last over 1.0 V, listed in signoff/pending). After the return VOUT stayed within 0.802 to 0.954, 0.678 to 0.964 and 0.945 to 0.987 V at 2 mA and was back within 10 mV of 0.95 V after 0.91, 2.13 and 0.57 us. The same runs on 88d4f89 reproduced the review's case: at slow VOUT reached 1.105 V and fell to 0.628 V on the return, at fast 0.869 V and 1.062 V. With the gate hold alone, without the EA_OUT hold, VOUT rose to 1.066 V at slow and fell to 0.565 V at fast on the return.
+- T5, ``make clock-loss`` (sweeps/clock_loss.sp: the core at code 16, clock stopped at 4 us and restored at 30 us), at 2 mA on the netlists of 50e63e1 (455 CPU-s for the three corners) and at 0.2 mA on the tree of the clock-loss holds before the pump's predriver change, where the 2 mA runs gave the same figures within 1 mV and 0.01 us. RAIL_OK fell 2.54, 3.12 and 2.16 us after the last clock edge at tt, slow and fast at 2 mA (2.56, 3.15 and 2.18 us at 0.2 mA), with VAUX at 1.834, 1.883 and 1.826 V. VOUT over the loss was 0.806 to 0.949 V, 0.682 to 0.949 V and 0.946 to 0.986 V at 2 mA, and 0.885 to 0.949 V, 0.744 to 0.949 V and 0.946 to 1.085 V at 0.2 mA (the last over 1.0 V, listed in signoff/pending). After the return VOUT stayed within 0.802 to 0.954, 0.678 to 0.964 and 0.945 to 0.987 V at 2 mA and was back within 10 mV of 0.95 V after 0.91, 2.13 and 0.57 us. The same runs on 88d4f89 reproduced the review's case: at slow VOUT reached 1.105 V and fell to 0.628 V on the return, at fast 0.869 V and 1.062 V. With the gate hold alone, without the EA_OUT hold, VOUT rose to 1.066 V at slow and fell to 0.565 V at fast on the return.
 - T6, the logic bench with the strobe back in the 19th clock against the new testbench: 18 failures, 16 of them searches that ended on a wrong code (dips of 1, 8 and 15 clocks at every bit, 16 at bit 0). With the strobe in the 17th: 0 failures over 52,700 checks.
 - T7, the vdet bench, 30 mismatch samples at tt and at slow: rising trip mean 1.12462 and 1.12484 V with sigma 1.607 and 1.630 mV (8.3 and 8.1 sigma under the 1.138 V least supply at the pin), falling trip 1.1055 to 1.1119 V and 1.1054 to 1.1120 V. The periodic chatter held READY low and ended on the clean code 136, 94 and 34 clocks after it stopped, started in the wait, at bit 3 and at bit 0.
 - T8, the por bench on the old reset: release 0.779, 1.072 V and no reset at fast, where POR_N followed VDD from about 0.1 V. The new reset releases at 0.818, 0.892 and 0.810 V and resets at 0.720, 0.790 and 0.706 V at tt, slow and fast. A scratch run of the kit's sg13g2_dfrbp_1 clocked at 10 MHz held its data down to 0.6 V at slow and 0.5 V at the other corners, the level that the lower limits of the reset rows keep clear of.
-- T2, a copy patched with tests/faults/trim_search_stuck.patch (the search keeps code 16 and raises READY): see the stuck-search runs below.
+- T2, a copy of 50e63e1 patched with tests/faults/trim_search_stuck.patch, so the search keeps code 16 and raises READY, on the trim bench at every corner with its 3 mismatch samples: READY rose in all nine runs at code 16, and the output sat at 0.9428 to 0.9489 V, inside trim_mismatch's 0.94 to 0.96 V, as the review said. trim_code failed at fast sample 3, whose error before trim of -7.06 mV calls for code 19 (-3 codes), and read -1 or -2 codes in the other eight. trim_decisions failed in all nine, with the decisions spelling code 31 against 16 at the pins. The same draws in the unpatched CI run gave code errors of -1 to 1. So trim_code tells a dead search only where the error before trim passes 2.5 LSB (5.1 mV), which one run of nine did here, and the decisions rows tell it in every run; the fault entry reruns search_decisions_tt.
 
 CI's cost in reference runs
 ---------------------------

@@ -1,69 +1,25 @@
 import re
-import shutil
-import subprocess
-import tempfile
+import sys
 import unittest
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from deck_case import ROOT, MeasurementFailed, run_deck  # noqa: E402
+
 DECK = ROOT / "tests" / "cases" / "startup_measure.sp"
-HANG_GUARD_S = 120
 
 VDD = 1.2
 IQ = 150e-6
 RAMP_END = 10e-6
 READY_DELAY = 5e-9                       # READY's 10 ns edge passes half the supply
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
-ERROR = re.compile(r"^\s*error|failed!|no such vector|not available", re.IGNORECASE | re.MULTILINE)
 NAMES = ["vout_v", "iload_ma", "iq_ua", "pretrim_err_mv", "t_trimmed_us", "t_ready_us",
          "vgs_max_v", "headroom_min_v", "vaux_v", "trim_code", "sar_code", "ready",
          "vdd_at_search_v", "vdd_at_vdd_ok_v", "rail_lead_us", "code_error", "vout_peak_v", "decision_code_error"] + [
          f"sar_decision_{k}" for k in range(1, 6)]
 
 
-class MeasurementFailed(Exception):
-    pass
-
-
-def inline_includes(text):
-    # signoff inlines the deck's $ROOT includes, the measurement block among them
-    def read(match):
-        return inline_includes((ROOT / match.group(1)).read_text())
-    return re.sub(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", read, text, flags=re.MULTILINE | re.IGNORECASE)
-
-
-def deck_text(params, replace):
-    text = inline_includes(DECK.read_text())
-    for name, value in params.items():
-        text, count = re.subn(rf"(\.param .*\b{name}=)\S+", rf"\g<1>{value}", text)
-        if count != 1:
-            raise KeyError(f"no parameter {name} in {DECK.name}")
-    for old, new in replace:
-        if old not in text:
-            raise KeyError(f"'{old}' is not in {DECK.name} or its includes")
-        text = text.replace(old, new)
-    return text
-
-
 def measure(replace=(), **params):
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
-    with tempfile.TemporaryDirectory(prefix="startup_measure_") as folder:
-        deck = Path(folder) / "deck.sp"
-        deck.write_text(deck_text(params, replace))
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                             text=True, timeout=HANG_GUARD_S)
-    log = run.stdout + run.stderr
-    if run.returncode != 0:
-        raise MeasurementFailed(f"ngspice exit {run.returncode}:\n{log[-2000:]}")
-    error = ERROR.search(log)
-    if error:
-        raise MeasurementFailed(f"ngspice reported '{error.group(0)}':\n{log[-2000:]}")
-    figures = {name: float(value) for name, value in FIGURE.findall(log)}
-    missing = [name for name in NAMES if name not in figures]
-    if missing:
-        raise MeasurementFailed(f"figures missing: {', '.join(missing)}")
-    return figures, log
+    return run_deck(DECK, NAMES, replace, **params)
 
 
 class StartupMeasure(unittest.TestCase):

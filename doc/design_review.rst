@@ -491,7 +491,7 @@ Runs are ``signoff sim`` on 2026-12-25 with the four drawn blocks extracted and 
 - T6, the logic bench with the strobe back in the 19th clock against the new testbench: 18 failures, 16 of them searches that ended on a wrong code (dips of 1, 8 and 15 clocks at every bit, 16 at bit 0). With the strobe in the 17th: 0 failures over 52,700 checks.
 - T7, the vdet bench, 30 mismatch samples at tt and at slow: rising trip mean 1.12462 and 1.12484 V with sigma 1.607 and 1.630 mV (8.3 and 8.1 sigma under the 1.138 V least supply at the pin), falling trip 1.1055 to 1.1119 V and 1.1054 to 1.1120 V. The periodic chatter held READY low and ended on the clean code 136, 94 and 34 clocks after it stopped, started in the wait, at bit 3 and at bit 0.
 - T8, the por bench on the old reset: release 0.779, 1.072 V and no reset at fast, where POR_N followed VDD from about 0.1 V. The new reset releases at 0.818, 0.892 and 0.810 V and resets at 0.720, 0.790 and 0.706 V at tt, slow and fast. A scratch run of the kit's sg13g2_dfrbp_1 clocked at 10 MHz held its data down to 0.6 V at slow and 0.5 V at the other corners, the level that the lower limits of the reset rows keep clear of.
-- T2, a copy of 50e63e1 patched with tests/faults/trim_search_stuck.patch, so the search keeps code 16 and raises READY, on the trim bench at every corner with its 3 mismatch samples: READY rose in all nine runs at code 16, and the output sat at 0.9428 to 0.9489 V, inside trim_mismatch's 0.94 to 0.96 V, as the review said. trim_code failed at fast sample 3, whose error before trim of -7.06 mV calls for code 19 (-3 codes), and read -1 or -2 codes in the other eight. trim_decisions failed in all nine, with the decisions spelling code 31 against 16 at the pins. The same draws in the unpatched CI run gave code errors of -1 to 1. So trim_code tells a dead search only where the error before trim passes 2.5 LSB (5.1 mV), which one run of nine did here, and the decisions rows tell it in every run; the fault entry reruns search_decisions_tt.
+- T2, a copy of 50e63e1 patched with tests/faults/trim_search_stuck.patch, so the search keeps code 16 and raises READY, on the trim bench at every corner with its 3 mismatch samples: READY rose in all nine runs at code 16, and the output sat at 0.9428 to 0.9489 V, inside trim_mismatch's 0.94 to 0.96 V, as the review said. trim_code failed at fast sample 3, whose error before trim of -7.06 mV calls for code 19 (-3 codes), and read -1 or -2 codes in the other eight. trim_decisions failed in all nine, with the decisions spelling code 31 against 16 at the pins. The same draws in the unpatched CI run gave code errors of -1 to 1. On the startup bench the patched copy passed function and startup_code (-1, -1 and -2 codes at tt, slow and fast) and failed search_decisions at every corner. So trim_code tells a dead search only where the error before trim passes 2.5 LSB (5.1 mV), which one run of nine did here, and the decisions rows tell it in every run; the fault entry reruns search_decisions_tt.
 
 CI's cost in reference runs
 ---------------------------

@@ -5,9 +5,9 @@ LDO power-up and trim on a slow supply ramp, run until 1.5 us after READY
 * SUPPLY RAMP
 * The slow segment rises (vdd - 1.0 V) in 30 us, 4.7 to 10.7 mV/us, the slope of a full
 * ramp of 240 to 120 us. It passes 1.120 V 4 us after the knee, just under the supply
-* detector's 1.124 V rising trip, so RAIL_OK, which rises about 2.2 us after the start,
-* is up before VDD_OK and the search runs on that slope. The knee is reached in 1 us, because bias, reset and pump start-up
-* are judged in the startup and trim benches.
+* detector's 1.124 V rising trip, so RAIL_OK (up 2.1 to 3.2 us after the start) rises
+* 3.6 to 3.8 us before VDD_OK and the search runs on that slope. The knee is reached in
+* 1 us, because bias, reset and pump start-up are judged in the startup and trim benches.
 .param slope={(vdd - 1.0) / 30u}
 .param t_knee=1u
 .param t_lead=4u

@@ -502,6 +502,8 @@ A reference run is the CPU of ``signoff sim signoff/ldo.toml loadstep --corner t
 - Attempt 2: gear integration at trtol 28 in the power-up benches, without the damping. Four of the 15 power-up decks (9 trim, 3 startup, 3 slow-ramp) stopped with the timestep too small, so it was not taken to CI.
 - Attempt 3, commit 50e63e1: the pump without the damping, trtol 14 and a 2 ns step in the power-up benches, the bench clock following the supply ramp, and rshunt in the bias bench. The reference run took 96.4 CPU-s (95.78 s user, 0.63 s system). The CI took 127.3 CPU minutes (7562 s user, 78 s system) and 20 min 57 s, 79.3 reference runs, and exited 0: ldo ends SIGNOFF OPEN with 40 of 40 spec items passed and only the listed-miss fault open, and ldo_slow_ramp, ldo_pass, ldo_ea, ldo_gd and ldo_div end SIGNOFF PASS.
 
+The clean-clone CI of 9b75ff6, whose commits after 50e63e1 change only tests, records and plots, took 126.6 CPU minutes (7524 s user, 75 s system) and 20 min 54 s, 78.8 reference runs of the same 96.4 s, exited 0 with the same verdicts, and left values.csv of every configuration equal to that of 50e63e1.
+
 CPU of attempt 3 by bench, read from /proc every 3 s while it ran, which catches 121.9 of the 127.3 minutes, in minutes and in reference runs of 96.4 s:
 
 .. list-table::

@@ -6,7 +6,7 @@ module ldo_trim (
     input  logic       clk,
     input  logic       por_n,
     input  logic       rail_ok,
-    input  logic       vdd_ok,       // supply above about 1.12 V (ldo_vdet's rising trip)
+    input  logic       vdd_ok,       // supply above 1.124 V rising, 1.108 V falling (ldo_vdet)
     input  logic       cmp,          // high when the output is above target
     output logic [4:0] trim,
     output logic       ready,

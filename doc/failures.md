@@ -236,3 +236,8 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 - Seen: with the PMOS hold alone, the same runs held VOUT at 0.68 V (slow) and 0.99 V (fast) during the loss, but on the clock's return VOUT rose to 1.066 V at slow and fell to 0.565 V at fast.
 - Cause: with the loop open the error amplifier's output went to a rail, low at slow where VOUT sat under its target and high at fast where it sat above. When RAIL_OK rose the driver started from that rail and slewed VG until the Miller capacitor brought EA_OUT back to REF, 0.4 V away at slow and 0.9 V at fast.
 - Fix: an lv NMOS in ldo_startup ties EA_OUT to VREF, the driver's REF, while RAIL_OK is low, so the driver restarts balanced. VOUT now stays within 0.678 to 0.964 V at slow and 0.945 to 0.987 V at fast after the return, and settles within 10 mV in 2.1 and 0.6 us.
+
+## Trim bench: RAIL_OK high for a moment during the 1 us ramp at slow (open)
+- Seen: in the clean-clone CI runs of c56c918 and 50e63e1, two of the three trim runs at slow (samples 1 and 3, then 1 and 2, as the draws moved) raised RAIL_OK at 0.62 us, with VDD near 0.7 V, and printed a least VAUX - VG of -0.088 to -0.094 V after it. The other runs raise RAIL_OK near 2.2 us (tt), 1.7 us (fast) and 3.0 us (slow). The trim bench of 88d4f89 at slow, on its own draws, raised RAIL_OK at 2.92 to 2.99 us in all three samples (signoff sim, 2026-12-25). Every row on these runs is met, and POR_N, which releases near 0.89 V at slow, holds the logic over that time.
+- Cause: not traced. The rail detector's node floats until the bias block's sink starts, and the clock-loss holds changed the loads in the start-up block.
+- Fix: none yet.

@@ -220,50 +220,49 @@ def run_drc(env):
     return report
 
 
+# OPENSTA SESSIONS
+# Each session loads the routed netlist, the SDC and the flow's extraction against one
+# Liberty (flow/design.tcl), then runs its own script.
+def sta_session(env, liberty, script, out, log, **outputs):
+    results = stage_dir("results")
+    session = dict(env,
+                   DESIGN_LIBERTY=f"{env['FLOW_HOME']}/platforms/{PLATFORM}/lib/{liberty}",
+                   DESIGN_NETLIST=str(results / "6_final.v"),
+                   DESIGN_SPEF=str(results / "6_final.spef"),
+                   DESIGN_SDC=str(FLOW_DIR / "ldo_trim.sdc"),
+                   **outputs)
+    for name in ("DESIGN_LIBERTY", "DESIGN_NETLIST", "DESIGN_SPEF"):
+        if not Path(session[name]).is_file():
+            raise ReportError(f"missing {session[name]}")
+    command = ["sta", "-no_init", "-no_splash", "-exit", str(FLOW_DIR / script)]
+    run_tool(command, session, out / log, out, 600)
+    return session
+
+
 # TIMING
 def time_corner(env, corner):
     liberty, delay = CORNERS[corner]
-    results = stage_dir("results")
     out = WORK_HOME / "timing"
     out.mkdir(parents=True, exist_ok=True)
-    timing_env = dict(env,
-                      TIMING_LIBERTY=f"{env['FLOW_HOME']}/platforms/{PLATFORM}/lib/{liberty}",
-                      TIMING_NETLIST=str(results / "6_final.v"),
-                      TIMING_SPEF=str(results / "6_final.spef"),
-                      TIMING_SDC=str(FLOW_DIR / "ldo_trim.sdc"),
-                      TIMING_DELAY=delay,
-                      TIMING_REPORT=str(out / f"{corner}_checks.rpt"),
-                      TIMING_ANNOTATION=str(out / f"{corner}_annotation.rpt"))
-    for name in ("TIMING_LIBERTY", "TIMING_NETLIST", "TIMING_SPEF"):
-        if not Path(timing_env[name]).is_file():
-            raise ReportError(f"missing {timing_env[name]}")
-    command = ["sta", "-no_init", "-no_splash", "-exit", str(FLOW_DIR / "timing.tcl")]
-    run_tool(command, timing_env, out / f"{corner}.log", out, 600)
-    if unannotated_drivers(timing_env["TIMING_ANNOTATION"]):
-        raise ReportError(f"{corner}: nets without parasitics, see {timing_env['TIMING_ANNOTATION']}")
-    return worst_slack(timing_env["TIMING_REPORT"])
+    session = sta_session(env, liberty, "timing.tcl", out, f"{corner}.log",
+                          TIMING_DELAY=delay,
+                          TIMING_REPORT=str(out / f"{corner}_checks.rpt"),
+                          TIMING_ANNOTATION=str(out / f"{corner}_annotation.rpt"))
+    if unannotated_drivers(session["TIMING_ANNOTATION"]):
+        raise ReportError(f"{corner}: nets without parasitics, see {session['TIMING_ANNOTATION']}")
+    return worst_slack(session["TIMING_REPORT"])
 
 
 # POWER
 # Typical Liberty and the nominal extraction, with the activity of the state after READY
 # (flow/power.tcl).
 def power_after_search(env):
-    results = stage_dir("results")
     out = WORK_HOME / "power"
     out.mkdir(parents=True, exist_ok=True)
-    power_env = dict(env,
-                     POWER_LIBERTY=f"{env['FLOW_HOME']}/platforms/{PLATFORM}/lib/{POWER_LIBERTY}",
-                     POWER_NETLIST=str(results / "6_final.v"),
-                     POWER_SPEF=str(results / "6_final.spef"),
-                     POWER_SDC=str(FLOW_DIR / "ldo_trim.sdc"),
-                     POWER_REPORT=str(out / "power.rpt"))
-    for name in ("POWER_LIBERTY", "POWER_NETLIST", "POWER_SPEF"):
-        if not Path(power_env[name]).is_file():
-            raise ReportError(f"missing {power_env[name]}")
-    Path(power_env["POWER_REPORT"]).unlink(missing_ok=True)
-    command = ["sta", "-no_init", "-no_splash", "-exit", str(FLOW_DIR / "power.tcl")]
-    run_tool(command, power_env, out / "power.log", out, 600)
-    return logic_figures(power_env["POWER_REPORT"])
+    report = out / "power.rpt"
+    report.unlink(missing_ok=True)
+    sta_session(env, POWER_LIBERTY, "power.tcl", out, "power.log", POWER_REPORT=str(report))
+    return logic_figures(report)
 
 
 def main():

@@ -1,12 +1,4 @@
-# DESIGN AT ONE CORNER
-read_liberty $::env(TIMING_LIBERTY)
-read_verilog $::env(TIMING_NETLIST)
-link_design ldo_trim
-
-# CONSTRAINTS AND PARASITICS
-read_sdc $::env(TIMING_SDC)
-set_propagated_clock [all_clocks]
-read_spef $::env(TIMING_SPEF)
+source [file join [file dirname [info script]] design.tcl]
 
 # PARASITIC ANNOTATION
 # The tree's dummy clock loads (clkload*) drive no net, so extraction has nothing for

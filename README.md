@@ -190,7 +190,7 @@ The datasheet, doc/datasheet.md, takes its plots from `make datasheet`, which ru
 | ip/ | one subcircuit a file: ldo_pass, ldo_ea, ldo_gd, ldo_div (written by tools/gen_div.py), ldo_pump, ldo_bias, ldo_startup, ldo_vdet, ldo_cmp, ldo_ff, then ldo_core and ldo_top |
 | model/ | the nodal model (ldo_model.py) and its block runs (blocks.py), run as the model, trim_budget and noise benches |
 | rtl/ | the trim search (ldo_trim.sv) and its d_cosim wrapper |
-| flow/ | the trim logic's stock OpenROAD flow: configuration, constraints, track and routing scripts, the script that runs it and times the result, and the picture renderer |
+| flow/ | the trim logic's stock OpenROAD flow: configuration, constraints, track and routing scripts, the script that runs it, the OpenSTA scripts that time it and report its power, and the picture renderer |
 | bench/ | ngspice decks: startup (with the clock loss of clock_loss.inc), trim, startup_slowramp (sharing power_up.inc and startup_measure.inc), steady, loadstep, comparator, bias, vdet, por, pump, the block benches of the drawn cells (pass_gm, ea_gain, gd_gm, div_ratio) and the core's AC design aid (core_ac), and the trim logic's two Icarus testbenches |
 | layout/ | the layout script, the finger merge of the extraction and the picture renderer |
 | sweeps/ | configurations and decks run outside CI: crossings, the supply dip, the clock loss and return, the supply rejection at 10 kHz, the AC design aid |

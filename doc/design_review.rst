@@ -431,7 +431,7 @@ Once every row of the specification was built (main at 88d4f89), the regulator w
    * - T1
      - serious
      - A clean-clone CI of 88d4f89 on a second machine took 58 min 26 s and 376 CPU minutes and ended SIGNOFF FAIL, because the steady runs at 0.2 mA and loadstep at slow and fast passed their 20 and 10 minute time-outs. On 2 cores of that machine the run would need about 190 minutes.
-     - Every bench's minutes cover 13 times its slowest run here (three times over on a machine 2.8 times slower with 12 jobs on 8 cores). The CI's cost is counted in reference runs. The model faults rerun one fast-corner row, the duplicate flying-capacitor fault is gone, the steady bench steps at 0.8 ns, the slow-ramp lead is 4 us and the power-up benches run at trtol 14. Their step is 2 ns and the bench clock follows the supply ramp, because a 5 ns step stopped on the pump's isolbox junction (doc/failures.md). 40 reference runs were not reached after three attempts (below): attempt 3 counted 79.3, and the same benches at fb6843e 70.0 against a reference run of 113.1 CPU-s on a later machine.
+     - Every bench's minutes cover 13 times its slowest run here (three times over on a machine 2.8 times slower with 12 jobs on 8 cores). The CI's cost is counted in reference runs. The model faults rerun one fast-corner row, the duplicate flying-capacitor fault is gone, the steady bench steps at 0.8 ns, the slow-ramp lead is 4 us and the power-up benches run at trtol 14. Their step is 2 ns and the bench clock follows the supply ramp, because a 5 ns step stopped on the pump's isolbox junction (doc/failures.md). 40 reference runs were not reached after three attempts (below): attempt 3 counted 79.3, and the same benches counted 70.0 at fb6843e and 72.8 at 420dff3, against reference runs of 113.1 and 120.8 CPU-s on a later machine.
      - Clean-clone CI runs below, each beside the reference run on the same machine.
    * - T2
      - serious
@@ -506,6 +506,55 @@ The clean-clone CI of 9b75ff6, whose commits after 50e63e1 change only tests, re
 
 The clean-clone CI of fb6843e, whose commits after 9b75ff6 change only the flow bench's scripts (same figures), the time-outs and records, ran on 2026-12-25 on the machine of a later session (8 cores, 12 jobs, empty HOME). It took 131.9 CPU minutes (7838 s user, 76 s system) and 21 min 51 s of wall time, and exited 0 with the verdicts of attempt 3: ldo SIGNOFF OPEN with 40 of 40 spec items passed and only the listed-miss fault ff_injection_cap_tenth open (5 of 6 faults caught), ldo_slow_ramp, ldo_pass, ldo_ea, ldo_gd and ldo_div SIGNOFF PASS. Its figures, read from values.csv of each configuration, equal those of the README's tables. The reference run on a clean clone of fb6843e after the CI, with the machine otherwise idle, took 113.1 CPU-s (112.32 s user, 0.75 s system; a second run 112.1), so this CI counts 70.0 reference runs. The per-bench CPU of this run was not sampled; its benches are those of attempt 3, whose table follows.
 
+The clean-clone CI of 420dff3, whose commits after fb6843e change only records, ran on 2026-12-25 on a freshly booted machine of a later session (8 cores, 12 jobs, empty HOME). It took 146.7 CPU minutes (8728 s user, 72 s system) and 24 min 7 s of wall time, and exited 0 with the same verdicts as fb6843e. Every figure of its values.csv files was read against the README's tables, and they agree. On a clean clone of 420dff3 after ``make layout``, with the machine otherwise idle, the reference run took 120.8 CPU-s (120.05 s user, 0.79 s system; a second run 121.0), so this CI counts 72.8 reference runs. The CPU by bench was read from /proc every 3 s while the CI ran, which caught 141.8 of the 146.7 minutes. In minutes, and in reference runs of 120.8 s:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 15 15
+
+   * - Runs
+     - Count
+     - CPU min
+     - Reference runs
+   * - steady, 3 corners and 3 loads
+     - 9
+     - 41.1
+     - 20.4
+   * - trim, 3 corners and 3 mismatch samples
+     - 9
+     - 28.6
+     - 14.2
+   * - startup with the clock loss, 3 corners
+     - 3
+     - 13.2
+     - 6.5
+   * - startup_slowramp, 3 corners (ldo_slow_ramp)
+     - 3
+     - 11.5
+     - 5.7
+   * - loadstep 7.6, comparator 6.8, vdet 4.0, pump 1.3, bias 0.6, por 0.3, pass 0.2
+     - 78
+     - 20.7
+     - 10.3
+   * - trim_budget 4.5, noise 3.3, model 3.1
+     - 12
+     - 10.9
+     - 5.4
+   * - faults: comparator_inputs_swapped 5.6, trim_search_stuck 3.5, flying_caps_tenth_pump 1.7, ff_injection_cap_on_supply 0.9, ff_injection_cap_tenth 0.9
+     - 7
+     - 12.6
+     - 6.3
+   * - layout, flow, logic and unit tests (processes other than the benches' ngspice runs)
+     -
+     - 3.3
+     - 1.6
+   * - whole run, /usr/bin/time
+     -
+     - 146.7
+     - 72.8
+
+The three benches that cost the most are steady, trim and startup, as in attempt 3.
+
 CPU of attempt 3 by bench, read from /proc every 3 s while it ran, which catches 121.9 of the 127.3 minutes, in minutes and in reference runs of 96.4 s:
 
 .. list-table::
@@ -553,4 +602,4 @@ CPU of attempt 3 by bench, read from /proc every 3 s while it ran, which catches
      - 127.3
      - 79.3
 
-40 is out of reach without dropping rows. The pumped core runs for about 30 us in a startup run with its clock loss, 17 us in a trim run, 14 us in a steady run (8 us at 0.5 mA) and 10 us in a loadstep run, and these runs with the two faults on startup make about 60 of the 79 reference runs. The steady bench alone is 21, with nine runs at a 0.8 ns step and reltol 1e-4 for tones up to 98 MHz (DR6 and T4). The reference run is itself a pumped-core run, so a faster pump (attempt 1) shrinks it as much as the benches, and the small benches (comparator, vdet, the model's block runs), which it does not touch, count for more. On 2 cores of the slower machine of T1 the CPU of attempt 3 scales to about 127 x 2.3 / 2, some 150 minutes, and that of fb6843e to about 132 x 2.3 / 2, some 152 minutes, past CI's 120; neither was run.
+40 is out of reach without dropping rows. The pumped core runs for about 30 us in a startup run with its clock loss, 17 us in a trim run, 14 us in a steady run (8 us at 0.5 mA) and 10 us in a loadstep run, and these runs with the two faults on startup make about 60 of the 79 reference runs. The steady bench alone is 21, with nine runs at a 0.8 ns step and reltol 1e-4 for tones up to 98 MHz (DR6 and T4). The reference run is itself a pumped-core run, so a faster pump (attempt 1) shrinks it as much as the benches, and the small benches (comparator, vdet, the model's block runs), which it does not touch, count for more. On 2 cores of the slower machine of T1 the CPU of attempt 3 scales to about 127 x 2.3 / 2, some 150 minutes, that of fb6843e to about 132 x 2.3 / 2, some 152 minutes, and that of 420dff3 to about 147 x 2.3 / 2, some 169 minutes, all past CI's 120; none of these was run.

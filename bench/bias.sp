@@ -76,8 +76,8 @@ Cw_ib_su ib_su VSS 15f
 Cw_ib_vd ib_vd VSS 10f
 Cw_ib_ff ib_ff VSS 10f
 
-* 1 Tohm from each node to ground, as in the power-up benches, carried the slow run past the
-* ramp's end, where ngspice stopped on the supply's inductor node
+* 1 Tohm from each node to ground (rshunt), as in the power-up benches; without it the run at
+* slow stops at the ramp's end with the timestep too small (doc/failures.md)
 .options method=gear rshunt=1e12
 .control
 set num_threads=1

@@ -230,7 +230,7 @@ Each note gives what was seen, the cause and the fix. Runs are schematic simulat
 ## Bias bench at slow: timestep too small at the ramp's end
 - Seen: in the clean-clone CI run of c56c918 (2026-12-25) the bias bench at slow stopped with ngspice's timestep too small at the end of the supply ramp, named at the supply's inductor node.
 - Cause: not found, as for the power-up benches' stops at the pump's isolbox (notes above).
-- Fix: a 1 Tohm shunt from each node to ground (rshunt), as in the power-up benches. The bench ran to its end at every corner in the clean-clone CI runs of 50e63e1, 9b75ff6, fb6843e and 420dff3, with bias_startup at 7.9, 8.3 and 7.4 us at tt, slow and fast.
+- Fix: a 1 Tohm shunt from each node to ground (rshunt), as in the power-up benches. The bench ran to its end at every corner in the clean-clone CI runs of 50e63e1, 9b75ff6, fb6843e and 420dff3, with bias_startup at 7.9, 8.3 and 7.4 us at tt, slow and fast on the schematic bias bench.
 
 ## Output unregulated with READY high when the clock stops
 - Seen: on the extracted core at code 16 and 2 mA with the clock stopped at 4 us and restored at 30 us (sweeps/clock_loss.sp, signoff sim, 2026-12-25), RAIL_OK fell 3.13 us after the last clock edge at slow and 2.16 us at fast. VG then drifted to 1.66 V at slow and 1.17 V at fast, and VOUT to 1.098 V (1.105 V at most) and 0.869 V by 30 us. When the clock came back VOUT fell to 0.628 V at slow and rose to 1.062 V at fast before it settled. READY is a flip-flop clocked by CLK, so it stayed high throughout.

@@ -40,8 +40,8 @@ Xbuf_en     CMP_EN     cmp_en_a     VDD VSS sg13g2_buf_1
 Xbuf_strobe CMP_STROBE cmp_strobe_a VDD VSS sg13g2_buf_1
 
 * READY GATE
-* The logic is clocked, so its READY holds when the clock stops. RAIL_OK falls about 3 us
-* after the last clock edge, and the pin falls with it.
+* The logic is clocked, so its READY holds when the clock stops. RAIL_OK falls once VAUX
+* has drooped after the last clock edge, and the pin falls with it.
 Xready      ready_rail ready_a rail_ok_buf VDD VSS sg13g2_and2_1
 Xbuf_ready  READY      ready_rail   VDD VSS sg13g2_buf_4  ; drives the pin and the route beyond it
 

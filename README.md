@@ -125,7 +125,7 @@ The trim error budget is a bench of its own (`trim_budget`, the same command wit
 
 The specification's five binary-weighted trim segments are the five binary-weighted levels of the divider's tap tree. The string has 32 equal unit segments between its top and bottom resistors, and a five-level tree of NMOS switches picks one of its 32 taps for FB. Bit 4 picks between taps 16 segments apart, bit 3 between taps 8 apart, and so on down to bit 0, so each bit moves the output by its binary weight (2 mV for bit 0, 32 mV for bit 4) while every weight is a count of the same unit resistor. Built so, the trim is monotonic at every code and its steps match as well as the unit segments do, which five separately sized resistors would not give. FB_SENSE, where the trim comparator reads, sits half a segment below the code-16 tap, so the search's last decision centres the trimmed output on 0.95 V.
 
-The search waits for RAIL_OK and VDD_OK and 32 settling clocks, then decides one bit in 20 clocks, strobing the comparator in the 17th. VOUT starts to fall before the detector answers a dip, so each bit counts VDD_OK over its 20 clocks, which reach two clocks past its strobe, and a bit that saw VDD_OK low is tried again. 16 low clocks in a row, or RAIL_OK falling, start the search again from code 16. A supply whose VDD_OK drops once in every 20 clocks holds the search with READY low, and the search ends within 140 clocks once that stops. READY at the pin is the logic's READY and RAIL_OK through a kit AND gate, so it falls 2.2 to 3.2 us after the clock stops at tt, slow and fast, and later than 3.2 us at ss, 1.32 V, -40 C, while the logic's own READY, a flip-flop on the stopped clock, holds.
+The search waits for RAIL_OK and VDD_OK and 32 settling clocks, then decides one bit in 20 clocks, strobing the comparator in the 17th. VOUT starts to fall before the detector answers a dip, so each bit counts VDD_OK over its 20 clocks, which reach two clocks past its strobe, and a bit that saw VDD_OK low is tried again. 16 low clocks in a row, or RAIL_OK falling, start the search again from code 16. A supply whose VDD_OK drops once in every 20 clocks holds the search with READY low, and the search ends within 140 clocks once that stops. READY at the pin is the logic's READY and RAIL_OK through a kit AND gate, so it falls 2.2 to 3.2 us after the clock stops at tt, slow and fast (clock_loss_ready above), and later than 3.2 us at ss, 1.32 V, -40 C (sweeps/clock_loss.toml at slow with VDD at 1.32 V, extracted, 2026-12-26), while the logic's own READY, a flip-flop on the stopped clock, holds.
 
 Every power-up bench (startup, trim and startup_slowramp) prints two checks on the search besides the output. code_error is the final code less the code that the run's own error before trim calls for: 16 less that error in LSBs (2.05 mV), rounded to the nearest code because the half-segment sense tap centres the search. decision_code_error is the code at the pins less the code that the comparator's five decisions spell. The project rows startup_code and trim_code hold the first within 2 codes, and search_decisions holds the second at 0. A search that keeps code 16 and still raises READY passes the output rows, and passes code_error too where the error before trim is under 2.5 LSB, so the decisions row is the one that fails it (fault trim_search_stuck).
 

@@ -55,7 +55,7 @@ The regulator needs the following, and behaves as below outside them:
 
 - A load of at least 0.2 mA. Below it the output pole, set by the load's conductance and the 200 pF, falls towards the loop's crossover near 0.5 MHz. The phase margin is shown down to 0.2 mA only, where it is 60 degrees at fast.
 - VREF settled at 0.400 V before VDD passes 1.124 V. The search compares the output with VREF once VDD_OK rises, so an error in VREF then is trimmed into the output and stays there.
-- CLK running. If it stops, VAUX droops and RAIL_OK falls 2.2 to 3.2 us after the last edge at tt, slow and fast, and later than 3.2 us at ss, 1.32 V, -40 C, where VAUX stands highest above VDD. The driver is then off, VG is tied to VDD and EA_OUT to VREF, so VOUT holds at VDD less one gate-source voltage (0.68 to 0.99 V at 2 mA, up to 1.085 V at fast and 0.2 mA) and READY is low. When the clock returns the loop restarts as at power-up, and READY returns with RAIL_OK, 0.25 to 0.43 us later, while VOUT is back within 10 mV only 0.6 to 2.1 us after the return.
+- CLK running. If it stops, VAUX droops and RAIL_OK falls 2.2 to 3.2 us after the last edge at tt, slow and fast (`make clock-loss`, extracted, 2026-12-25), and later than 3.2 us at ss, 1.32 V, -40 C, where VAUX stands highest above VDD (sweeps/clock_loss.toml at slow with VDD at 1.32 V, extracted, 2026-12-26). The driver is then off, VG is tied to VDD and EA_OUT to VREF, so VOUT holds at VDD less one gate-source voltage (0.68 to 0.99 V at 2 mA, up to 1.085 V at fast and 0.2 mA) and READY is low. When the clock returns the loop restarts as at power-up, and READY returns with RAIL_OK, 0.25 to 0.43 us later, while VOUT is back within 10 mV only 0.6 to 2.1 us after the return.
 - A supply that rises to at least 1.124 V once. A supply that drops VDD_OK once in every 20 clocks holds the search with READY low, and the search ends within 140 clocks once that stops.
 
 
